@@ -1,0 +1,31 @@
+* oloid-rms supply power: 10 nA-RMS sine at 1 kHz, code 32
+.include ../cells/oloid_rms.spice
+
+VDD   vdd 0 {vdd}
+IBIAS vdd ibias 5n
+RBIAS vdd ibias 100G
+VT5 t5 0 {vdd}
+VT4 t4 0 0
+VT3 t3 0 0
+VT2 t2 0 0
+VT1 t1 0 0
+VT0 t0 0 0
+
+* starts at 45 degrees, from the operating point at its RMS value
+ISIG vref iin dc 0 sin(0 14.14214n 1k 0 0 45)
+RSRC iin vref 1G
+CSRC iin vref 0.5p
+
+XDUT vdd 0 iin vref ibias iout t5 t4 t3 t2 t1 t0 oloid_rms
+VOUT iout 0 0.6
+
+.control
+set num_threads=1
+tran 5u 30m 0 5u
+* the reference current is drawn from VDD too, so it is counted
+let supply_power = -i(vdd) * v(vdd)
+meas tran pavg avg supply_power from=20m to=30m
+let power = 1e6 * pavg
+echo "power_uw = $&power"
+.endc
+.end

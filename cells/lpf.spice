@@ -1,0 +1,56 @@
+* ---------------------------------------------------------------------------
+* lpf.spice   first-order log-domain current-mode low-pass filter
+* ---------------------------------------------------------------------------
+.subckt lpf VDD VSS ISQ OUT CAP IB VCN VCP
+
+* input mirror
+XPI ISQ ISQ VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ IC 0.06 at 30 nA, VSG 0.75 V keeps ISQ near VDD - 0.6 (pfet L=4 tt)
+XPC TC  ISQ VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 1:1 copy, same unit as XPG so their drain errors cancel
+
+* output device and copy
+* CAP holds V(GC), so IOUT = Is exp(V(CAP)/(n UT)).
+XMD KD  CAP VSS VSS sky130_fd_pr__nfet_01v8 W=14 L=4 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ IC 0.008 at 30 nA, gm/ID 25 /V (nfet L=4 tt)
+XMC KC  CAP VSS VSS sky130_fd_pr__nfet_01v8 W=14 L=4 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ matches XMD
+XKO OUT VCN KD  VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, IC 0.007 at 30 nA (nfet L=1 tt)
+XKF FB  VCN KC  VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XKO
+XPF FB  FB  VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same unit as XPI
+XPG TB  FB  VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same unit as XPC
+
+* divider loop
+* IY = ISQ x I0 / IOUT. At rest both gate-coupled pairs carry I0 and IOUT,
+* so the level-dependent source slope of the kit model cancels.
+XA  DA  TB  S1  VSS sky130_fd_pr__nfet_01v8 W=28 L=2 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ IC 0.001 at 30 nA, gm/ID 26 /V (nfet L=2 tt)
+XB  DB  TB  S2  VSS sky130_fd_pr__nfet_01v8 W=28 L=2 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ same unit as XA
+XC  DC  TC  S2  VSS sky130_fd_pr__nfet_01v8 W=28 L=2 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ same unit as XA
+XD  DD  TC  S1  VSS sky130_fd_pr__nfet_01v8 W=28 L=2 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ same unit as XA
+
+* loop cascodes
+XKA TA  VK  DA  VSS sky130_fd_pr__nfet_01v8 W=28 L=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ IC 0.001 at 30 nA (nfet L=1 tt)
+XKB TB  VK  DB  VSS sky130_fd_pr__nfet_01v8 W=28 L=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ same unit as XKA
+XKC TC  VK  DC  VSS sky130_fd_pr__nfet_01v8 W=28 L=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ same unit as XKA
+XKD TY  VK  DD  VSS sky130_fd_pr__nfet_01v8 W=28 L=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ same unit as XKA
+XKR VK  VK  S2  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ IC 0.02 at I0, puts the loop drains about 0.2 V above S2
+
+* loop sources
+XS2 S2  S2  VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ S2 near 0.35 V, VGS at IC 0.01 is 0.42 V (nfet L=4 tt)
+XF  VDD TA  N   VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ IC 0.07 at I0 lifts TA clear of the cascode (nfet L=4 tt)
+XS1 S1  N   VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ IC 0.001 at 10 nA, VDSsat near 4 UT (nfet L=2 tt)
+
+* integrator
+XPY TY  TY  VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ IC 0.02 at I0 (pfet L=8 tt)
+XPZ CAP TY  VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 copy of IY into CAP
+XKZ CAP VCN NZ  VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode holds the I0 sink drain still as CAP moves
+XIZ NZ  IB  VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ I0 sink, IC 0.006 (nfet L=8 tt)
+
+* bias mirror
+XKI IB  VCN NI  VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode, same unit as XKZ
+XI1 NI  IB  VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of the IB diode, unit of I0
+XI2 NI  IB  VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of the IB diode, unit of I0
+XKP PB  VCN NP  VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode, same unit as XKZ
+XIP NP  IB  VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ I0 for the pfet sources
+XIF N   IB  VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ I0 follower bias
+XPB PB  PB  VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same unit as XPY
+XPA TA  PB  VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ I0 into the loop
+XPK VK  PB  VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ I0 into the cascode gate diode
+
+.ends lpf

@@ -1,0 +1,71 @@
+# ---------------------------------------------------------------------------
+# spice.py   batch ngspice runs on the SKY130 kit
+# ---------------------------------------------------------------------------
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT_LIB = PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+KIT_INIT = PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "spinit"
+
+# name: (kit section, supply V, temperature C)
+CORNERS = {
+    "tt": ("tt", 1.8, 27.0),
+    "ss_cold": ("ss", 1.62, 0.0),
+    "ff_hot": ("ff", 1.98, 70.0),
+}
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def run_deck(deck_text, folder, name="run", limit_steps=None):
+    """Write a deck into folder and run ngspice in batch mode there."""
+    if shutil.which("ngspice") is None:
+        raise SimulationError("ngspice is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(KIT_INIT, folder / ".spiceinit")
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    log = folder / f"{name}.log"
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                            text=True)
+    log.write_text(result.stdout)
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited {result.returncode}, see {log}")
+    for line in result.stdout.splitlines():
+        low = line.lower()
+        if low.startswith("error") or "fatal" in low:
+            raise SimulationError(f"ngspice reported '{line.strip()}', see {log}")
+    return result.stdout
+
+
+def read_wrdata(path, columns, least_rows=10):
+    """Read an ngspice wrdata file: one scale column, then one column a vector."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"no simulator output at {path}")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            values = [float(x) for x in line.split()]
+        except ValueError:
+            raise SimulationError(f"{path}:{number}: unparsed line '{line.strip()}'")
+        if len(values) != columns + 1:
+            raise SimulationError(f"{path}:{number}: {len(values)} columns, expected {columns + 1}")
+        rows.append(values)
+    if len(rows) < least_rows:
+        raise SimulationError(f"{path}: only {len(rows)} points")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path}: non-finite values")
+    return data

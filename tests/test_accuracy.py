@@ -1,0 +1,62 @@
+# ---------------------------------------------------------------------------
+# test_accuracy.py   stimulus and header handling of the accuracy command
+# ---------------------------------------------------------------------------
+import math
+import re
+
+import numpy as np
+import pytest
+
+from oloid_rms import accuracy
+from oloid_rms.spice import SimulationError
+
+
+def pwl_points(line):
+    body = re.search(r"pwl\((.*)\)", line).group(1).split()
+    values = np.array([float(x) for x in body])
+    return values[0::2], values[1::2]
+
+
+@pytest.mark.parametrize("waveform", ["square", "triangle"])
+@pytest.mark.parametrize("rms", [1e-9, 10e-9])
+def test_pwl_sources_have_their_rms_and_start_there(waveform, rms):
+    t, y = pwl_points(accuracy.source_line(waveform, rms))
+    assert y[0] == pytest.approx(rms)
+    grid = np.linspace(0, accuracy.STOP, 300001)
+    wave = np.interp(grid, t, y)
+    window = (grid >= accuracy.WINDOW[0]) & (grid <= accuracy.WINDOW[1])
+    assert math.sqrt(np.mean(wave[window] ** 2)) == pytest.approx(rms, rel=3e-3)
+    assert abs(np.mean(wave[window])) < 0.01 * rms
+
+
+def test_sine_starts_at_its_rms():
+    line = accuracy.source_line("sine", 1e-9)
+    offset, amplitude, frequency, delay, damping, phase = re.search(r"sin\((.*)\)", line).group(1).split()
+    assert float(amplitude) * math.sin(math.radians(float(phase))) == pytest.approx(1e-9, rel=1e-5)
+    assert float(frequency) == pytest.approx(1e3)
+
+
+def test_unknown_waveform_fails():
+    with pytest.raises(ValueError):
+        accuracy.source_line("sawtooth", 1e-9)
+
+
+def test_trim_pins_follow_the_code():
+    lines = accuracy.trim_sources(37)
+    # 37 = 100101
+    assert [line.endswith("* 1}") for line in lines] == [True, False, True, False, False, True]
+
+
+def test_header_moves_to_the_trim_conditions(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ss\n.option seed=1\n.temp 0\n.param vdd=1.62\n")
+    text = accuracy.header_text(header, 27.0, 1.8)
+    assert ".temp 27.0" in text and ".param vdd=1.8" in text
+    assert ".temp 0" not in text and "1.62" not in text
+
+
+def test_header_without_temperature_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ss\n.param vdd=1.62\n")
+    with pytest.raises(SimulationError):
+        accuracy.header_text(header, 27.0, 1.8)
