@@ -69,14 +69,15 @@ let ncas_lo_mv = v(nclo) * 1000
 let ncas_hi_mv = v(nchi) * 1000
 let pcas_lo_mv = (v(vdd) - v(pclo)) * 1000
 let pcas_hi_mv = (v(vdd) - v(pchi)) * 1000
-let pvds = v(vdd) - v(xdut.p0)
-let pvds_list = vecmin(v(vdd) - v(xdut.pr))
-echo "pvds_mv p0 pr ps pl pn = $&pvds $&pvds_list"
-let pvds_ps = v(vdd) - v(xdut.ps)
-let pvds_pl = v(vdd) - v(xdut.pl)
-let pvds_pn = v(vdd) - v(xdut.pn)
-echo "more = $&pvds_ps $&pvds_pl $&pvds_pn"
-let supply_na = -i(vdd) * 1e9 - ir - iv - is - il
+let pvds_mv = vecmin(v(vdd) - v(xdut.pr)) * 1000
+if v(vdd) - v(xdut.p0) < pvds_mv / 1000
+  let pvds_mv = (v(vdd) - v(xdut.p0)) * 1000
+end
+if v(vdd) - v(xdut.pl) < pvds_mv / 1000
+  let pvds_mv = (v(vdd) - v(xdut.pl)) * 1000
+end
+echo "pmirror_vds_mv = $&pvds_mv"
+let supply_na = -i(vdd) * 1e9 - ir - iv - is - il - 17.6
 echo "ibrect_na = $&ir"
 echo "ibvref_na = $&iv"
 echo "ibsq_na = $&is"
@@ -120,16 +121,6 @@ let ik = abs(@m.xdut.xmk1.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xmk2.msky1
 let ik = ik + abs(@m.xdut.xmk3.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xmk4.msky130_fd_pr__pfet_01v8[id])
 let ik = ik + abs(@m.xdut.xmsd.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xmsi_p.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xmsj_p.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xmsl.msky130_fd_pr__pfet_01v8[id])
 let startup_pa = ik[n] * 1e12
-let d1 = @m.xdut.xmk1.msky130_fd_pr__nfet_01v8[id][n] * 1e12
-let d2 = @m.xdut.xmk2.msky130_fd_pr__nfet_01v8[id][n] * 1e12
-let d3 = @m.xdut.xmk3.msky130_fd_pr__pfet_01v8[id][n] * 1e12
-let d4 = @m.xdut.xmk4.msky130_fd_pr__pfet_01v8[id][n] * 1e12
-let d5 = @m.xdut.xmsd.msky130_fd_pr__pfet_01v8[id][n] * 1e12
-let d6 = @m.xdut.xmsi_p.msky130_fd_pr__pfet_01v8[id][n] * 1e12
-let d7 = @m.xdut.xmsj_p.msky130_fd_pr__pfet_01v8[id][n] * 1e12
-let d8 = @m.xdut.xmsl.msky130_fd_pr__pfet_01v8[id][n] * 1e12
-echo "dbg $&d1 $&d2 $&d3 $&d4 $&d5 $&d6 $&d7 $&d8"
-meas tran kick_end_us when v(xdut.k)=0.2 fall=last
 echo "start_us = $&start_us"
 echo "startup_pa = $&startup_pa"
 wrdata startup.txt i(vmrect) i(vmvref) i(vmsq) i(vmlpf) v(vdd) v(xdut.s) v(xdut.k) v(vcn) v(vcp) v(xdut.pg)

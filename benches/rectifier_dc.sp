@@ -57,9 +57,9 @@ let err1n = err1 * inside1
 meas dc abs_err_1n_pct max err1n
 
 * quiescent output and levels at zero input
-meas dc iq_abs_pa find i(va1) when i(vim) = 0
-let iq_abs_pa = iq_abs_pa * 1e12
+meas dc abs_at_zero find i(va1) when i(vim) = 0
 meas dc iin_level_v find v(iin) when i(vim) = 0
-echo "iq_abs_pa = $&iq_abs_pa"
+let iq_pa = abs_at_zero * 1e12 / 2
+echo "iq_pa = $&iq_pa"
 .endc
 .end

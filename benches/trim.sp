@@ -28,126 +28,100 @@ VMFB ifb lfb 0
 XLFB lfb lfb 0 0 sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XTRIM vdd 0 irep iout t5 t4 t3 t2 t1 t0 vcn vcp trim
 VOUT iout 0 dc 0.6
-VT5 t5 0 dc 0
-VT4 t4 0 dc 0
-VT3 t3 0 dc 0
-VT2 t2 0 dc 0
-VT1 t1 0 dc 0
-VT0 t0 0 dc 0
+* trim code as one swept source, decoded into static levels
+VCODE code 0 dc 0
+BT5 t5 0 v = v(vdd) * (floor((v(code) + 0.5) / 32) - 2 * floor((v(code) + 0.5) / 64))
+BT4 t4 0 v = v(vdd) * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
+BT3 t3 0 v = v(vdd) * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
+BT2 t2 0 v = v(vdd) * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
+BT1 t1 0 v = v(vdd) * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
+BT0 t0 0 v = v(vdd) * (floor((v(code) + 0.5) / 1) - 2 * floor((v(code) + 0.5) / 2))
 
 .control
 set num_threads=1
-op
+
+* gain at every code, 1 nA and 10 nA from IN
+save v(vdd) i(vout) i(vmfb)
+dc vcode 0 63 1 iin 1n 10n 9n
 let vd = v(vdd)[0]
 let worst_dnl = 0
-let vlist = vector(2)
-let vlist[0] = 1e-9
-let vlist[1] = 10e-9
 let j = 0
 while j < 2
-  let iin = vlist[j]
-  alter iin dc = $&iin
-  let g = vector(64)
-  let k = 0
-  while k < 64
-    let rest = k
-    let b5 = floor(rest / 32)
-    let rest = rest - 32 * b5
-    let b4 = floor(rest / 16)
-    let rest = rest - 16 * b4
-    let b3 = floor(rest / 8)
-    let rest = rest - 8 * b3
-    let b2 = floor(rest / 4)
-    let rest = rest - 4 * b2
-    let b1 = floor(rest / 2)
-    let b0 = rest - 2 * b1
-    let v5 = b5 * vd
-    let v4 = b4 * vd
-    let v3 = b3 * vd
-    let v2 = b2 * vd
-    let v1 = b1 * vd
-    let v0 = b0 * vd
-    alter vt5 dc = $&v5
-    alter vt4 dc = $&v4
-    alter vt3 dc = $&v3
-    alter vt2 dc = $&v2
-    alter vt1 dc = $&v1
-    alter vt0 dc = $&v0
-    op
-    let g[k] = i(vout)[0] / iin
-    if k = 0
-      let ifb = i(vmfb)[0] / iin
-      let irep0 = v(irep)[0]
-      let l5 = abs(@m.xtrim.xmb5_c.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xtrim.xmb4_c.msky130_fd_pr__pfet_01v8[id])
-      let l5 = l5 + abs(@m.xtrim.xmb3_c.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xtrim.xmb2_c.msky130_fd_pr__pfet_01v8[id])
-      let l5 = l5 + abs(@m.xtrim.xmb1_c.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xtrim.xmb0_c.msky130_fd_pr__pfet_01v8[id])
-      let leak = l5 / iin * 100
-    end
-    let k = k + 1
-  end
+  let iin = 1e-9 + 9e-9 * j
+  let base = 64 * j
+  let g = i(vout)[base,base + 63] / iin
   let lsb = (g[63] - g[0]) / 63
-  let k = 0
-  let dnl = 0
-  while k < 63
-    let step = abs((g[k + 1] - g[k]) / lsb - 1)
-    if step > dnl
-      let dnl = step
-    end
-    let k = k + 1
-  end
+  let steps = abs((g[1,63] - g[0,62]) / lsb - 1)
+  let dnl = vecmax(steps)
   if dnl > worst_dnl
     let worst_dnl = dnl
   end
   let g0 = g[0]
   let g32 = g[32]
   let g63 = g[63]
+  let ifb = i(vmfb)[base] / iin
   if j = 0
     echo "g0 = $&g0"
     echo "g32 = $&g32"
     echo "g63 = $&g63"
     echo "ifb_ratio = $&ifb"
-    echo "leak_pct = $&leak"
   else
     echo "g0_10n = $&g0"
     echo "g32_10n = $&g32"
     echo "g63_10n = $&g63"
     echo "ifb_ratio_10n = $&ifb"
-    echo "leak_pct_10n = $&leak"
   end
   let j = j + 1
 end
 echo "dnl_lsb = $&worst_dnl"
 
-* pin voltage at code 32, 1 nA
+* leakage of the off branches, every bit off, 1 nA
+alter vcode dc = 0
 alter iin dc = 1e-9
-alter vt5 dc = $&vd
-alter vt4 dc = 0
-alter vt3 dc = 0
-alter vt2 dc = 0
-alter vt1 dc = 0
-alter vt0 dc = 0
+save i(vout) @m.xtrim.xmb5_c.msky130_fd_pr__pfet_01v8[id] @m.xtrim.xmb4_c.msky130_fd_pr__pfet_01v8[id]
+save @m.xtrim.xmb3_c.msky130_fd_pr__pfet_01v8[id] @m.xtrim.xmb2_c.msky130_fd_pr__pfet_01v8[id]
+save @m.xtrim.xmb1_c.msky130_fd_pr__pfet_01v8[id] @m.xtrim.xmb0_c.msky130_fd_pr__pfet_01v8[id]
 op
-let gmid = i(vout)[0]
-let vlo = 0.2
-let vhi = vd - 0.6
-alter vout dc = $&vlo
+let off = abs(@m.xtrim.xmb5_c.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xtrim.xmb4_c.msky130_fd_pr__pfet_01v8[id])
+let off = off + abs(@m.xtrim.xmb3_c.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xtrim.xmb2_c.msky130_fd_pr__pfet_01v8[id])
+let off = off + abs(@m.xtrim.xmb1_c.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xtrim.xmb0_c.msky130_fd_pr__pfet_01v8[id])
+let leak_pct = off / 1e-9 * 100
+echo "leak_pct = $&leak_pct"
+
+* pin voltage at code 32, 1 nA
+* Each op opens a new plot, so the results are carried in shell variables.
+alter vcode dc = 32
+save v(vdd) i(vout)
 op
-let glo = i(vout)[0]
-alter vout dc = $&vhi
+let gmid = i(vout)
+let vhi = v(vdd) - 0.6
+set gmid = "$&gmid"
+set vhi = "$&vhi"
+alter vout dc = 0.2
 op
-let ghi = i(vout)[0]
-let vout_pct = abs(glo / gmid - 1) * 100
-let dhi = abs(ghi / gmid - 1) * 100
+let glo = i(vout)
+set glo = "$&glo"
+alter vout dc = $vhi
+op
+let ghi = i(vout)
+let vout_pct = abs($glo / $gmid - 1) * 100
+let dhi = abs(ghi / $gmid - 1) * 100
 if dhi > vout_pct
   let vout_pct = dhi
 end
 echo "vout_pct = $&vout_pct"
+let dlo = ($glo / $gmid - 1) * 100
+let dhi = (ghi / $gmid - 1) * 100
+echo "vout_lo_pct = $&dlo"
+echo "vout_hi_pct = $&dhi"
 
 * gate line of the output mirror
 alter vout dc = 0.6
+save v(in)
 ac lin 1 100k 100k
+* IIN draws its AC current out of IN, hence the sign.
 let y = 1 / v(in)
-let gate_pf = imag(y[0]) / (2 * 3.14159265 * 1e5) * 1e12
+let gate_pf = -imag(y) / (2 * 3.14159265 * 1e5) * 1e12
 echo "gate_pf = $&gate_pf"
 .endc
 .end

@@ -47,7 +47,7 @@ XMP0_4 p0 pg VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=
 XMP0_5 p0 pg VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                           $ diode 0.31 nA unit, IC 0.005, gm/ID 22 /V (pfet L=4 tt)
 XMP0_6 p0 pg VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                           $ diode 0.31 nA unit, IC 0.005, gm/ID 22 /V (pfet L=4 tt)
 XMP0_7 p0 pg VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                           $ diode 0.31 nA unit, IC 0.005, gm/ID 22 /V (pfet L=4 tt)
-XMPC0 pg VCP p0 VDD sky130_fd_pr__pfet_01v8 W=12 L=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58                       $ 1e-10 A/um, VSG 0.62 V + body (pfet L=1 tt), 0.2 V left below
+XMPC0 pg VCP p0 VDD sky130_fd_pr__pfet_01v8 W=12 L=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58                       $ 2.5 nA at 2e-10 A/um, VSG 0.57 V + body (pfet L=0.5 tt), 0.19 V left below
 
 * IBRECT output
 XMIBRECT_0 pr pg VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                       $ 0.31 nA unit, IC 0.005, gm/ID 22 /V (pfet L=4 tt)

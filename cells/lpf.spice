@@ -32,13 +32,17 @@ XKD TY  VK  DD  VSS sky130_fd_pr__nfet_01v8 W=28 L=1 ad=8.12 as=8.12 pd=56.58 ps
 XKR VK  VK  S2  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ IC 0.02 at I0, puts the loop drains about 0.2 V above S2
 
 * loop sources
-XS2 S2  S2  VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ S2 near 0.35 V, VGS at IC 0.01 is 0.42 V (nfet L=4 tt)
-XF  VDD TA  N   VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ IC 0.07 at I0 lifts TA clear of the cascode (nfet L=4 tt)
-XS1 S1  N   VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ IC 0.001 at 10 nA, VDSsat near 4 UT (nfet L=2 tt)
+XS2 S2  S2  VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ carries IOUT + ISQ + I0, S2 at most 0.4 V at 60 nA (nfet L=2 tt)
+XF  VDD TA  N   VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ IC 0.006 at I0, lifts TA 0.25 V above S1 (nfet L=8 tt)
+XS1 S1  N   VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow to raise N, IC 0.01 at 5 nA (nfet L=2 tt)
 
 * integrator
-XPY TY  TY  VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ IC 0.02 at I0 (pfet L=8 tt)
-XPZ CAP TY  VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 copy of IY into CAP
+* The IY mirror and the I0 source set the DC gain directly, so both are
+* cascoded from VCP to hold their drains together.
+XPY PY  TY  VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ IC 0.02 at I0 (pfet L=8 tt)
+XQY TY  VCP PY  VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, IC 0.005 at 5 nA (pfet L=1 tt)
+XPZ PZ  TY  VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 copy of IY into CAP
+XQZ CAP VCP PZ  VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same unit as XQY
 XKZ CAP VCN NZ  VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode holds the I0 sink drain still as CAP moves
 XIZ NZ  IB  VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ I0 sink, IC 0.006 (nfet L=8 tt)
 
@@ -49,8 +53,10 @@ XI2 NI  IB  VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4
 XKP PB  VCN NP  VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode, same unit as XKZ
 XIP NP  IB  VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ I0 for the pfet sources
 XIF N   IB  VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ I0 follower bias
-XPB PB  PB  VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same unit as XPY
-XPA TA  PB  VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ I0 into the loop
+XPB QB  PB  VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same unit as XPY
+XQB PB  VCP QB  VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same unit as XQY
+XPA QA  PB  VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ I0 into the loop
+XQA TA  VCP QA  VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same unit as XQY
 XPK VK  PB  VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ I0 into the cascode gate diode
 
 .ends lpf
