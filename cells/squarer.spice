@@ -52,4 +52,10 @@ XRB PB  IB  VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4
 XPB PB  PB  VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ IC 0.02 at 1.25 nA, VSG 0.8 V (pfet L=4 tt)
 XPK VK  PB  VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 copy, VK stays below 1.1 V at ss
 
+* line bypass
+* VK to VSS and PB to VDD, so that a supply step does not move the
+* cascode gates of the loop through the pfet source's drain capacitance.
+XBK VSS VK  VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.5 pF MOS capacitor, VK about 0.8 V keeps it inverted
+XBP VDD PB  VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.5 pF MOS capacitor, VSG 0.8 V keeps it inverted
+
 .ends squarer
