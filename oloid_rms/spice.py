@@ -20,6 +20,11 @@ CORNERS = {
 }
 
 
+# the same lines as [spice] init of the sign-off configuration: a failed
+# operating point must stop the run, not fall back to a transient
+INIT_LINES = ["optran 1 1 1 0 10u 0"]
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -30,7 +35,7 @@ def run_deck(deck_text, folder, name="run", limit_steps=None):
         raise SimulationError("ngspice is not on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(KIT_INIT, folder / ".spiceinit")
+    (folder / ".spiceinit").write_text(KIT_INIT.read_text() + "\n".join(INIT_LINES) + "\n")
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     log = folder / f"{name}.log"

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from oloid_rms.spice import KIT_INIT
+from oloid_rms.spice import INIT_LINES, KIT_INIT
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "op_no_solution.sp"
@@ -29,6 +29,10 @@ def test_tolerances_sit_below_the_signal():
     options = dict(item.split("=") for item in spice_section()["options"].split())
     assert float(options["abstol"]) <= 1e-15
     assert float(options["gmin"]) <= 1e-15
+
+
+def test_own_runs_use_the_configuration_init():
+    assert spice_section()["init"] == INIT_LINES
 
 
 def test_failed_operating_point_is_an_error(tmp_path):

@@ -1,0 +1,87 @@
+.. ---------------------------------------------------------------------------
+.. failures.rst   design failures met, with cause and fix
+.. ---------------------------------------------------------------------------
+
+=====================
+oloid-rms design notes
+=====================
+
+Each design failure met while the schematic was brought up is recorded here
+with its cause and its fix. Figures are from ``signoff sim`` runs at tt on the
+schematic unless another run is named.
+
+1 Squarer servo oscillation in the closed loop
+==============================================
+
+The RMS loop (squarer, filter and capacitor, with the feedback copy ideal)
+held 1.012 nA from its operating point at 1 nA DC and then drifted to 1.2 nA
+within 20 ms. The floating source S1 of the squarer is servoed from the drain
+of its input device through an nfet follower into the S1 sink. The follower's
+fixed 1.25 nA bias puts a pole at its output, while the servo crossover grows
+in proportion to Iin (Iin/(n UT C), C being the input node capacitance). The
+loop was marginal at 1 nA and oscillated with growing amplitude at a few tens
+of kHz, which the exponential devices rectified into the drift.
+
+Fix: a 0.13 pF capacitor across the follower (input to output) makes its
+output track the input above the follower pole, the S1 sink was made four times
+smaller, and a 0.1 pF capacitor on the input node fixes the ratio of crossover
+to S1 pole, both of which scale with current. The loop then held 1.0013 nA at
+1 nA and 10.03 nA at 10 nA over 20 ms, with no activity on the servo node.
+
+2 Squarer lag at 1 kHz
+======================
+
+With ideal rectified sines in, the squarer read 0.27% high at 20 Hz but 1.78%
+low at 1 kHz. Its loop devices (two of W=56 L=2 on the diode-connected input
+line, two of W=28 L=2 on the feedback line) put about 0.5 pF on gate lines
+whose impedance is n UT/I, so the log-domain lines lagged the rectified
+waveform near every zero crossing.
+
+Fix: the loop devices were halved (W=14 and W=28, L=2, still at IC 0.001 or
+less at 17.3 nA). The 1 kHz error fell to -0.56%, the 20 Hz error stayed at
++0.28%.
+
+3 Rectifier ringing after each zero crossing
+============================================
+
+The first rectifier (differential pair into a 3.9 pF integrator, a
+proportional path of about 50 nS and a Monticelli class-AB control) met its
+DC figures, but in the assembled converter its rectified output averaged
+0.941 nA against 0.900 nA for a 1 nA-RMS sine, with an RMS 7.5% high. After
+each crossing the output rang for about 100 us with swings of 0.4 nA, and both
+output devices conducted in turn, so each copy counted the ringing current as
+signal. The converter read +4.5% against its own +-1 nA DC output. A square
+edge took 192 us to reverse against 5 us.
+
+The cause is windup. The proportional path saturates at a few nA, after which
+the slow integrator has to slew through the dead zone and overshoots.
+
+4 Squarer current under supply ripple
+=====================================
+
+The supply bench read a squarer current shift of -11.0% at +1 nA (-10.2% at
+-1 nA) under the 50 mVpp 1 MHz square. The squarer alone, with ideal input
+currents and its output into a pfet diode, shifted -4.2%; with its output
+held by an ideal 1.2 V source it shifted 0.03%. The output node follows VDD
+through the filter's pfet input diode, and that 1 ns swing on the squarer's
+output cascode drain is what moves the mean. Bypassing the squarer's cascode
+gate line (VK) and its pfet bias line did not change the figure. Not fixed.
+
+5 Start-up overshoot
+====================
+
+From a ramped supply the output stayed below 0.1 pA-level for about 5 ms,
+then overshot to 16 times its final value and decayed with the filter time
+constant, so it took 53 ms to settle within 1%. While IOUT is at leakage
+level the feedback copy and the filter's own divider lines sit at pA currents,
+where their gate lines are milliseconds slow, so the squarer current is not
+divided down in time. Not fixed.
+
+6 Triangle stimulus of the accuracy command
+===========================================
+
+The piecewise-linear triangle of the accuracy command stopped one edge short
+of the end of the record, so it held its last peak for 0.4 ms inside the
+measurement window and its RMS was 4.3% high. Its unit test (RMS of the
+generated waveform over the window) caught it before any run. The waveform
+now runs one period past the end.
