@@ -64,6 +64,11 @@ def margins(header, netlist, folder):
                         f"echo \"margin {case} {cell} {device} $&vds_{k} $&sat_{k}\""]
     log = run_deck(deck("headroom", header, netlist, testbench(NOMINAL_CODE), "\n".join(control)),
                    folder, "headroom")
+    return least_margins(log, len(devices) * len(INPUTS))
+
+
+def least_margins(log, expected):
+    """Least |VDS| - |VDSsat| of each block, with its device and input case."""
     least = {}
     found = 0
     for line in log.splitlines():
@@ -78,8 +83,8 @@ def margins(header, netlist, folder):
             raise SimulationError(f"unparsed margin '{line.strip()}'")
         if cell not in least or margin < least[cell][0]:
             least[cell] = (margin, device, case)
-    if found != len(devices) * len(INPUTS):
-        raise SimulationError(f"{found} margins read, {len(devices) * len(INPUTS)} expected")
+    if found != expected:
+        raise SimulationError(f"{found} margins read, {expected} expected")
     return least
 
 
@@ -94,7 +99,7 @@ def main():
         return 1
     for cell, (margin, device, case) in sorted(least.items()):
         print(f"{cell}_margin_mv = {1e3 * margin:.4g}")
-        print(f"# {cell}: least at {device}, input {case}")
+        print(f"{cell}: least at {device}, input {case}", file=sys.stderr)
     return 0
 
 
