@@ -11,19 +11,21 @@ from .spice import SimulationError, run_deck
 from .trim import NOMINAL_CODE
 
 ROOT = Path(__file__).resolve().parent.parent
-DEVICE = re.compile(r"^(X\S+)\s+.*\s(sky130_fd_pr__[np]fet_01v8)\s", re.IGNORECASE)
+DEVICE = re.compile(r"^(X\S+)\s+(\S+)\s+\S+\s+(\S+)\s+.*\s(sky130_fd_pr__[np]fet_01v8)\s", re.IGNORECASE)
+# devices that carry less are off by design (start-up, switches off at the code)
+LEAST_CURRENT = 1e-12
 INSTANCE = re.compile(r"^(X\S+)\s+.*\s(\w+)\s*$")
 # DC inputs: the 1 nA RMS level and the peak of the 10 nA triangle
 INPUTS = {"p1": "1n", "m1": "-1n", "p17": "17.3n", "m17": "-17.3n"}
 
 
 def cell_devices(path):
-    """Transistor instances of one leaf cell file."""
+    """Transistor instances of one leaf cell file, MOS capacitors left out."""
     devices = []
     for line in Path(path).read_text().splitlines():
         match = DEVICE.match(line.strip())
-        if match:
-            devices.append((match.group(1).lower(), match.group(2).lower()))
+        if match and match.group(2).lower() != match.group(3).lower():
+            devices.append((match.group(1).lower(), match.group(4).lower()))
     return devices
 
 
@@ -51,7 +53,7 @@ def probes():
     return names
 
 
-LINE = re.compile(r"^margin (\S+) (\S+) (\S+) (\S+) (\S+)$")
+LINE = re.compile(r"^margin (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)$")
 
 
 def margins(header, netlist, folder):
@@ -61,14 +63,15 @@ def margins(header, netlist, folder):
         control += [f"alter idc dc={current}", "op"]
         for k, (cell, device, name) in enumerate(devices):
             control += [f"let vds_{k} = abs(@{name}[vds])", f"let sat_{k} = abs(@{name}[vdsat])",
-                        f"echo \"margin {case} {cell} {device} $&vds_{k} $&sat_{k}\""]
+                        f"let id_{k} = abs(@{name}[id])",
+                        f"echo \"margin {case} {cell} {device} $&vds_{k} $&sat_{k} $&id_{k}\""]
     log = run_deck(deck("headroom", header, netlist, testbench(NOMINAL_CODE), "\n".join(control)),
                    folder, "headroom")
     return least_margins(log, len(devices) * len(INPUTS))
 
 
 def least_margins(log, expected):
-    """Least |VDS| - |VDSsat| of each block, with its device and input case."""
+    """Least |VDS| - |VDSsat| of each conducting device of a block, with its device and case."""
     least = {}
     found = 0
     for line in log.splitlines():
@@ -79,8 +82,11 @@ def least_margins(log, expected):
         case, cell, device = match.group(1), match.group(2), match.group(3)
         try:
             margin = float(match.group(4)) - float(match.group(5))
+            current = float(match.group(6))
         except ValueError:
             raise SimulationError(f"unparsed margin '{line.strip()}'")
+        if current < LEAST_CURRENT:
+            continue
         if cell not in least or margin < least[cell][0]:
             least[cell] = (margin, device, case)
     if found != expected:

@@ -39,13 +39,14 @@ def run_deck(deck_text, folder, name="run", limit_steps=None):
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     log = folder / f"{name}.log"
+    # stderr apart, so that its notes cannot land inside a printed line
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                            stdout=subprocess.PIPE, stderr=subprocess.PIPE,
                             text=True)
-    log.write_text(result.stdout)
+    log.write_text(result.stdout + "\n* stderr\n" + result.stderr)
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited {result.returncode}, see {log}")
-    for line in result.stdout.splitlines():
+    for line in (result.stdout + "\n" + result.stderr).splitlines():
         low = line.lower()
         if low.startswith("error") or "fatal" in low:
             raise SimulationError(f"ngspice reported '{line.strip()}', see {log}")
