@@ -5,18 +5,18 @@ rectifier and VREF buffer loop stability, Tian double injection
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/rectifier.spice
 .include ../cells/vref.spice
+.include ../cells/bias.spice
 .option abstol=1e-15 gmin=1e-15
 
-* supply and cascode lines
-VDD  vdd 0 {vdd}
-VCN  vcn 0 0.6
-VCP  vcp 0 {vdd-0.8}
+* supply, reference and the real splitter
+VDD   vdd 0 {vdd}
+IBIAS vdd ibias 5n
+RBIAS vdd ibias 100G
+XBIAS vdd 0 ibias ibr ibv ibsq iblpf vcn vcp bias
 
-* bias currents, 100 GOhm each
-IBR  vdd ibr 5n
-RBR  vdd ibr 100G
-IBV  vdd ibv 5n
-RBV  vdd ibv 100G
+* squarer and filter bias inputs
+XDSQ ibsq ibsq 0 0 sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDLP iblpf iblpf 0 0 sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input source returned to VREF, plus wiring
 IIN  vref iin 0

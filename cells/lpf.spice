@@ -29,7 +29,7 @@ XKA TA  VK  DA  VSS sky130_fd_pr__nfet_01v8 W=28 L=1 ad=8.12 as=8.12 pd=56.58 ps
 XKB TB  VK  DB  VSS sky130_fd_pr__nfet_01v8 W=28 L=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ same unit as XKA
 XKC TC  VK  DC  VSS sky130_fd_pr__nfet_01v8 W=28 L=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ same unit as XKA
 XKD TY  VK  DD  VSS sky130_fd_pr__nfet_01v8 W=28 L=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ same unit as XKA
-XKR VK  VK  S2  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ IC 0.02 at I0, puts the loop drains about 0.2 V above S2
+XKR VK  VK  S2  VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ IC 0.02 at I0, loop drains 0.2 V above S2; W=0.42 L=20 has a negative Pclm at ss
 
 * loop sources
 XS2 S2  S2  VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ carries IOUT + ISQ + I0, S2 at most 0.4 V at 60 nA (nfet L=2 tt)
