@@ -6,10 +6,12 @@ squarer/divider DC error and floating node margin
 .include ../cells/squarer.spice
 .option abstol=1e-15 gmin=1e-15
 
-* supply and cascode lines
+* supply and splitter levels
+* VCN and VCP are the bias splitter's levels at ss_cold, tt and ff_hot,
+* picked by the corner's supply.
 VDD  vdd 0 {vdd}
-VCN  vcn 0 0.6
-VCP  vcp 0 {vdd-0.8}
+VCN  vcn 0 {vdd < 1.7 ? 0.82 : (vdd < 1.9 ? 0.69 : 0.51)}
+VCP  vcp 0 {vdd - (vdd < 1.7 ? 0.90 : (vdd < 1.9 ? 0.87 : 0.79))}
 
 * input and feedback sources, 1 GOhm output resistance each
 IA1  vdd pa1 4n
@@ -27,7 +29,7 @@ IB   vdd ib 1.25n
 RB   vdd ib 100G
 
 * LPF input diode level as ammeter
-VSQ  isq 0 {vdd-0.6}
+VSQ  isq 0 {vdd-0.75}
 
 XSQ vdd 0 ia1 ia2 ifb isq ib vcn vcp squarer
 

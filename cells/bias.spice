@@ -109,9 +109,9 @@ XMVN1 vn1 vn1 VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps
 XMVN2 VCN VCN vn1 VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58                          $ same density, VGS 0.35 V with body, VCN near 0.65 V
 
 * VCP generator
-XMVP_0 vp1 VCP VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                 $ three in series act as L=60, VSG 0.88 V at 0.625 nA (pfet L=8 tt 1e-9 A/um, 0.85 V)
-XMVP_1 vp2 VCP vp1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                 $ middle third of the L=60 diode
-XMVP_2 VCP VCP vp2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                 $ upper third of the L=60 diode
+XMVP_0 vp1 VCP VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58                 $ three in series act as L=60, VSG 0.88 V at 0.625 nA (pfet L=8 tt 1e-9 A/um, 0.85 V)
+XMVP_1 vp2 VCP vp1 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58                 $ middle third of the L=60 diode
+XMVP_2 VCP VCP vp2 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58                 $ upper third of the L=60 diode
 
 * start-up detector
 XMSD sd pg VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                      $ weak copy, charges S only once pg is near its level

@@ -29,28 +29,29 @@ XKA TA  VK  DA  VSS sky130_fd_pr__nfet_01v8 W=28 L=1 ad=8.12 as=8.12 pd=56.58 ps
 XKB TB  VK  DB  VSS sky130_fd_pr__nfet_01v8 W=28 L=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ same unit as XKA
 XKC TC  VK  DC  VSS sky130_fd_pr__nfet_01v8 W=28 L=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ same unit as XKA
 XKD TY  VK  DD  VSS sky130_fd_pr__nfet_01v8 W=28 L=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ same unit as XKA
-XKR VK  VK  S2  VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ IC 0.02 at I0, loop drains 0.2 V above S2; W=0.42 L=20 has a negative Pclm at ss
+* Keep XKR at W=0.5. The ss card's W=0.42 L=20 bin has a negative Pclm and
+* returns NaN with the model check off, which left no operating point.
+XKR VK  VK  S2  VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ IC 0.02 at I0, puts the loop drains 0.13 to 0.2 V above S2
 
 * loop sources
 XS2 S2  S2  VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ carries IOUT + ISQ + I0, S2 at most 0.4 V at 60 nA (nfet L=2 tt)
-XF  VDD TA  N   VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ IC 0.006 at I0, lifts TA 0.25 V above S1 (nfet L=8 tt)
+XF  VDD TA  N   VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ IC 0.003 at I0, lifts TA 0.5 V above S1 (nfet L=8 tt)
 XS1 S1  N   VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow to raise N, IC 0.01 at 5 nA (nfet L=2 tt)
 
 * integrator
-* The IY mirror and the I0 source set the DC gain directly, so both are
-* cascoded from VCP to hold their drains together.
+* The IY mirror is cascoded from VCP. The I0 sink sits straight on CAP,
+* because CAP (0.15 to 0.45 V) is below any source level that VCN gives a
+* cascode, and a cascode left in triode there stalls the operating point.
 XPY PY  TY  VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ IC 0.02 at I0 (pfet L=8 tt)
 XQY TY  VCP PY  VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, IC 0.005 at 5 nA (pfet L=1 tt)
 XPZ PZ  TY  VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 copy of IY into CAP
 XQZ CAP VCP PZ  VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same unit as XQY
-XKZ CAP VCN NZ  VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode holds the I0 sink drain still as CAP moves
-XIZ NZ  IB  VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ I0 sink, IC 0.006 (nfet L=8 tt)
+XIZ CAP IB  VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ I0 sink, IC 0.006 (nfet L=8 tt)
 
 * bias mirror
-XKI IB  VCN NI  VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode, same unit as XKZ
-XI1 NI  IB  VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of the IB diode, unit of I0
-XI2 NI  IB  VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of the IB diode, unit of I0
-XKP PB  VCN NP  VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode, same unit as XKZ
+XI1 IB  IB  VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of the IB diode, drain near CAP like the I0 sink
+XI2 IB  IB  VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of the IB diode, unit of I0
+XKP PB  VCN NP  VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode, IC 0.01 at I0 (nfet L=2 tt)
 XIP NP  IB  VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ I0 for the pfet sources
 XIF N   IB  VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ I0 follower bias
 XPB QB  PB  VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same unit as XPY

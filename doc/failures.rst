@@ -56,6 +56,17 @@ edge took 192 us to reverse against 5 us.
 The cause is windup. The proportional path saturates at a few nA, after which
 the slow integrator has to slew through the dead zone and overshoots.
 
+Fix: the drive became two flipped-voltage-follower cells that compare IIN with
+the integrator output, one pushing the nfet line through a 1:1 pfet mirror and
+one draining the pfet line, so that push times pull is fixed and the drive
+grows exponentially with the deviation in either direction without
+saturating. The integrator only holds DC (0.13 nA tail, 1.8 pF), and the line
+diodes equal the output devices. The 1 nA square now reverses in 60.5 us
+(was 192 us), the phase margin is 58.8 deg at tt, and the converter reads
++0.93% against its own DC output (``function`` at tt). The reversal still
+misses 5 us because the exponential drive into log-law line diodes has a
+voltage gain of about one, so IIN still swings +-20 mV per crossing.
+
 4 Squarer current under supply ripple
 =====================================
 
