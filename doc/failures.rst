@@ -81,8 +81,8 @@ gate line (VK) and its pfet bias line did not change the figure. Not fixed.
 5 Start-up overshoot
 ====================
 
-From a ramped supply the output stayed below 0.1 pA-level for about 5 ms,
-then overshot to 16 times its final value and decayed with the filter time
+From a ramped supply the output stayed below 0.1 pA for about 5 ms, then
+overshot to 16 times its final value and decayed with the filter time
 constant, so it took 53 ms to settle within 1%. While IOUT is at leakage
 level the feedback copy and the filter's own divider lines sit at pA currents,
 where their gate lines are milliseconds slow, so the squarer current is not
@@ -96,3 +96,31 @@ of the end of the record, so it held its last peak for 0.4 ms inside the
 measurement window and its RMS was 4.3% high. Its unit test (RMS of the
 generated waveform over the window) caught it before any run. The waveform
 now runs one period past the end.
+
+7 No operating point at ss_cold
+===============================
+
+The filter, and with it the whole converter, had no operating point at ss,
+1.62 V and 0 C. Gmin and source stepping failed, and raising the iteration
+limits did not help. The ss model card gives the nfet and pfet bins at
+W=0.42 L=20 a negative Pclm. The kit's start-up file sets ng_nomodcheck, so
+ngspice does not stop on the bad parameter and the model returns NaN, on which
+every stepping method fails. The filter's VK diode used that size, and so did
+the splitter's VCP stack.
+
+Fix: both were widened to W=0.5 L=20, which every transistor size in the cells
+now avoids. The filter's I0 sink and its bias cascodes sat in triode with the
+splitter's real VCN (CAP is only 0.15 to 0.45 V), so the sink now sits on CAP
+without a cascode. Its drain then moves with CAP, which tilts the filter's DC
+error by about 1.2% between 0.3 and 10 nA at tt. The function bench runs at
+all three corners again (0.70, 0.74 and 0.57% at ss_cold, tt and ff_hot in the
+whole sign-off run).
+
+8 Averaging capacitor fault not caught
+======================================
+
+A capacitor drawn as one MIM unit with mult=20 has 5 pF, not 100 pF, because
+the kit scales only its mismatch with mult. The ripple row did not catch it:
+the pin ripple rose only from 0.54% to 2.1% at tt, because the trim mirror's
+large gate line adds a second pole of about 2 ms after the filter. The planted
+fault stays as a listed miss until a row sees the filter's own time constant.
