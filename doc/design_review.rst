@@ -30,27 +30,27 @@ made it. All figures are from the schematic.
      - VREF buffer with the rectifier's amplifier and output stage, rated
        +-17.3 nA within 2 mV.
      - ``rectifier_dc`` (DC sweep to +-17.3 nA, largest abs(V(IIN) - V(VREF))):
-       RECT_DC_FIGURE
+       1.45 mV at tt, with the abs(Iin) error 1.13% at 1 nA (``make review``).
    * - R2
      - A loop gain of 30 at 1 kHz leaves 31 to 37 deg of margin.
      - blocks stability
      - Loop sized from 45 deg, loop gain about 10 at 1 kHz.
      - ``stability`` row (Tian double injection at the split ports):
-       STABILITY_FIGURE
+       least 51.2 deg at ss_cold, 58.8 deg at tt and 66.3 deg at ff_hot (whole sign-off run), with the splitter biasing both loops.
    * - R3
      - A 2 nA amplifier slews the gate lines, so a 1 nA square edge loses
        70 to 130 us.
      - blocks rms_square_1n and rms_square_10n
      - Class-AB drive, lines under 0.3 pF, crossing delay in the model.
      - ``rectifier_step`` (+-1 and +-10 nA squares on 1 us edges):
-       RECT_STEP_FIGURE
+       60.5 us and 37 fC at 1 nA, 33 us and 197 fC at 10 nA, at tt (``make review``). Still open and listed, because the target is 5 us and 1 fC.
    * - R4
      - A pfet with its source on IIN has no bias point at ss_cold; a stacked
        pfet loop needs 1.7 to 1.9 V.
      - blocks every row at ss_cold
      - No pfet source on IIN or VREF, no stacked loops.
      - ``headroom`` command (least VDS - VDSsat of each block at ss_cold):
-       HEADROOM_FIGURE
+       at ss_cold the least margins of conducting devices are 95 mV (output mirror), 79 mV (trim), 35 mV (squarer), 14 mV (filter), -28 mV (rectifier and VREF buffer, a class-AB floating device at -17.3 nA) and -41 mV (the splitter's series-stacked VCP diode, in triode by construction) (``make review``). Short of the 150 mV of the plan, still open.
    * - R5
      - No probe can be inserted inside an extracted cell.
      - blocks stability
@@ -63,13 +63,13 @@ made it. All figures are from the schematic.
      - blocks settling and startup
      - Small output mirror inside the loop, trim mirror outside it.
      - ``settle`` and ``startup`` print the peak over the known-good output:
-       SETTLE_FIGURE
+       settling peaks at 1.002 to 1.004 times the DC output, start-up at 4.3 to 21.7 times (whole sign-off run). Start-up is open and listed.
    * - R7
      - With 2% devices sigma(G) is 4.7 to 5.7%, so one of 30 samples exceeds
        15% with high probability.
      - blocks gain_untrimmed
      - sigma(G) <= 3%, 1.5% on fast lines and 1% on slow ones.
-     - ``gain`` row, 30 samples at each corner: GAIN_FIGURE
+     - ``gain`` row, 30 samples at each corner: sigma 8.7%, 9.0% and 8.3% at tt, ss_cold and ff_hot, with 4 to 5 of the 30 samples outside 15% at each (whole sign-off run). Open and listed.
    * - R8
      - Half an LSB plus DNL and the drift of a trimmed mismatch error exceed
        the budget.
@@ -83,12 +83,12 @@ made it. All figures are from the schematic.
      - blocks model_cf4, costs level margin
      - IC <= 0.01 at 30 nA, ranges to 17.3 nA.
      - ``squarer`` bench at (Iin, IFB) = (4, 1), (14.1, 10), (17.3, 10) nA:
-       SQUARER_FIGURE
+       -1.19%, +0.30% and +0.21% at tt, -1.34%, +0.12% and -0.01% at ss_cold, -0.92%, +0.46% and +0.42% at ff_hot (``make review``). The (4, 1) point misses 0.3%, because the kit model's source slope varies with current density. Open.
    * - R10
      - Bypassing the abs(Iin) line puts a pole below the rectified signal.
      - blocks rms_sine_1n, rms_triangle_1n
      - Only bias and cascode lines are bypassed.
-     - ``supply`` row and ``rms_sine_1n``: SUPPLY_FIGURE
+     - ``supply`` row and ``rms_sine_1n``: the supply row reads -10.8% at tt (open and listed); rms_sine_1n reads +1.16% at worst (met).
    * - R11
      - Default gmin and abstol add pA per junction; a failed operating point
        silently becomes a transient.
@@ -96,17 +96,17 @@ made it. All figures are from the schematic.
      - abstol and gmin at 1e-15, transients from the RMS-equivalent operating
        point, optran off.
      - ``tests/test_simulator.py`` (an operating point with no solution now
-       fails the run); ``function`` with gmin at 1e-16: GMIN_FIGURE
+       fails the run); ``function`` with gmin at 1e-16: the sine output moved from 1.0308 nA to 1.0308 nA and the error from 0.7388% to 0.7396% at tt (``make review``).
    * - R12
      - The supply table miscounted ISQ and missed currents.
      - minor
      - Table recounted, 98 nA.
-     - ``power`` row: POWER_FIGURE
+     - ``power`` row: 0.379 uW at tt (whole sign-off run).
    * - R13
      - The CPU estimate left out fault reruns and the serial accuracy run.
      - minor
      - Faults aimed at short benches.
-     - CI wall time in the README: CI_FIGURE
+     - CI wall time in the README: 585 s for the whole .ci/run on 8 cores.
 
 2 Second review of the plan
 ===========================
@@ -133,14 +133,14 @@ Each is entered below with its status.
    * - S2
      - A 2 nA amplifier cannot move both gate lines 155 mV in 5 us, so the
        reversal takes about 15 us and parks about 30 fC.
-     - S2_STATUS
-     - S2_FIX
+     - still open (listed)
+     - The drive now grows exponentially with the IIN deviation in both directions and never saturates, and the slow integrator only holds DC. ``rectifier_step`` at tt: 60.5 us and 37 fC at 1 nA (192 us before). The pending list holds the reversal.
    * - S3
      - The supply bench used one input polarity, while each polarity uses
        different output devices.
      - fixed
      - ``supply`` runs at +1 nA and at -1 nA and reports the signed shift of
-       larger magnitude: SUPPLY_POLARITY_FIGURE
+       larger magnitude: -10.8% at tt (whole sign-off run), still open and listed.
    * - S4
      - Start-up was judged against its own final value, so a converter stuck
        at a wrong output passes.

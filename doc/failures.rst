@@ -62,8 +62,9 @@ one draining the pfet line, so that push times pull is fixed and the drive
 grows exponentially with the deviation in either direction without
 saturating. The integrator only holds DC (0.13 nA tail, 1.8 pF), and the line
 diodes equal the output devices. The 1 nA square now reverses in 60.5 us
-(was 192 us), the phase margin is 58.8 deg at tt, and the converter reads
-+0.93% against its own DC output (``function`` at tt). The reversal still
+(was 192 us), the phase margin is 58.8 deg at tt, and the converter read
++0.93% against its own DC output (``function`` at tt, before the filter change
+of note 7). The reversal still
 misses 5 us because the exponential drive into log-law line diodes has a
 voltage gain of about one, so IIN still swings +-20 mV per crossing.
 

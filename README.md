@@ -26,10 +26,36 @@ current to subtract.
 
 ## 1 Results
 
-The figures below are from the schematic (no layout is drawn yet), at the
-corners of the sign-off configuration. Each names the run that made it.
+The following table gives the worst figure of each row over the three
+corners (tt at 1.8 V and 27 C, ss_cold at 1.62 V and 0 C, ff_hot at 1.98 V
+and 70 C). Every figure comes from the transistor schematic with estimated wire
+loads, in the `signoff run` that `.ci/run` made on a clean clone of this
+tree, whose verdict was SIGNOFF OPEN. Rows taken after trim use the code that
+the production trim picks at 27 C and 1.8 V.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Function, 1 nA-RMS sine against the +-1 nA DC output | +-3% | +0.74% | tt | met, schematic |
+| RMS error after trim, 1 nA sine | +-3% | +1.16% | tt | met, schematic |
+| RMS error after trim, 10 nA sine | +-3% | -1.59% | ss_cold | met, schematic |
+| RMS error after trim, 1 nA triangle | +-3% | +1.42% | tt | met, schematic |
+| RMS error after trim, 10 nA triangle | +-3% | -1.44% | ss_cold | met, schematic |
+| RMS error after trim, 1 nA square | +-3% | -2.69% | ss_cold | met, schematic |
+| RMS error after trim, 10 nA square | +-3% | -4.46% | ss_cold | missed, schematic |
+| Untrimmed gain, 30 mismatch samples a corner | +-15% | +25.4% | ss_cold | missed, schematic |
+| Output ripple, 1 nA sine | < 2.5% | 1.07% | ff_hot | met, schematic |
+| Squarer current shift under supply ripple | +-2% | -11.1% | ss_cold | missed, schematic |
+| Settling from zero to 1 nA | < 40 ms | 26.1 ms | tt | met, schematic |
+| Start-up from a 1 ms supply ramp | < 40 ms | 53.3 ms | tt | missed, schematic |
+| Supply power, 10 nA sine | < 0.5 uW | 0.379 uW | tt | met, schematic |
+| Phase margin of both loops, +-1 to +-17.3 nA | > 45 deg | 51.2 deg | ss_cold | met, schematic |
+| Model rows (crest factor 1 to 4, agreement) | +-3%, +-2% | | | model not written |
+| Stretch: 300 pA sine after trim | +-5% | +5.16% | ff_hot | missed, schematic |
+
+Every unmet row and every part not built yet (the drawn core, the Verilog-A
+model, the datasheet) stands in signoff/pending with its figure. The whole
+`.ci/run` took 585 s of wall time on this machine (8 cores), most of it in the
+sign-off run.
 
 ## 2 Use
 
