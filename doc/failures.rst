@@ -82,12 +82,18 @@ gate line (VK) and its pfet bias line did not change the figure. Not fixed.
 5 Start-up overshoot
 ====================
 
-From a ramped supply the output stayed below 0.1 pA for about 5 ms, then
-overshot to 16 times its final value and decayed with the filter time
-constant, so it took 53 ms to settle within 1%. While IOUT is at leakage
-level the feedback copy and the filter's own divider lines sit at pA currents,
-where their gate lines are milliseconds slow, so the squarer current is not
-divided down in time. Not fixed.
+From a ramped supply the pin output stays below 0.1 pA for about 5 ms, then
+overshoots to 17 times its final value at tt and decays, so it takes 53 ms to
+settle within 1% (44.8 ms at ss_cold, 50.4 ms at ff_hot). A probe run at tt
+(the top's leaf cells wired with 0 V probes in ISQ and IFB) shows the cause.
+Near the end of the 1 ms ramp the squarer current spikes to 8.7 uA while the
+feedback copy is still at 13 pA, so the filter capacitor is charged to 0.36 V
+within 0.5 ms and the loop's own output reaches 9.3 nA at 1.5 ms. The squarer
+current is not bounded, against the intent of the architecture (30 to 100 nA).
+The pin then follows only after about 4 ms, because the trim mirror's large
+pfet gate line has to be pulled down from VDD by IREP. From 9.3 nA the loop
+decays with IOUT squared settling at tau/2, which takes about 50 ms to reach 1%.
+Not fixed. A bound on ISQ at the filter input is the next step.
 
 6 Triangle stimulus of the accuracy command
 ===========================================
