@@ -29,13 +29,18 @@ class SimulationError(RuntimeError):
     pass
 
 
-def run_deck(deck_text, folder, name="run", limit_steps=None):
+def spiceinit_text(init_lines=INIT_LINES):
+    """The kit's start-up lines followed by the project's own."""
+    return KIT_INIT.read_text() + "\n".join(init_lines) + "\n"
+
+
+def run_deck(deck_text, folder, name="run"):
     """Write a deck into folder and run ngspice in batch mode there."""
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(KIT_INIT.read_text() + "\n".join(INIT_LINES) + "\n")
+    (folder / ".spiceinit").write_text(spiceinit_text())
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     log = folder / f"{name}.log"

@@ -6,9 +6,7 @@ import subprocess
 import tomllib
 from pathlib import Path
 
-import pytest
-
-from oloid_rms.spice import INIT_LINES, KIT_INIT
+from oloid_rms.spice import INIT_LINES, spiceinit_text
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "op_no_solution.sp"
@@ -20,7 +18,7 @@ def spice_section():
 
 def run_case(folder, init_lines):
     shutil.copyfile(CASE, folder / "case.sp")
-    (folder / ".spiceinit").write_text(KIT_INIT.read_text() + "\n".join(init_lines) + "\n")
+    (folder / ".spiceinit").write_text(spiceinit_text(init_lines))
     return subprocess.run(["ngspice", "-b", "case.sp"], cwd=folder, text=True,
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
 
