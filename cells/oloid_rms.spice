@@ -1,38 +1,27 @@
 * ---------------------------------------------------------------------------
 * oloid_rms.spice   top of the RMS-to-DC converter macro
 * ---------------------------------------------------------------------------
+.include core.spice
+.include bias.spice
+.include cavg.spice
+
 .subckt oloid_rms VDD VSS IIN VREF IBIAS IOUT TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 
 * ---------------------------------------------------------------------------
-* Signal path
+* Core, splitter and averaging capacitor
 * ---------------------------------------------------------------------------
-* Sense and force of both loops are joined here, so that a bench can open
-* either loop by wiring the leaf cells itself.
-XRECT  VDD VSS IIN IIN ABS1 ABS2 IBRECT VCN VCP rectifier
-XVREF  VDD VSS VREF VREF IBVREF VCN VCP vref
-XSQ    VDD VSS ABS1 ABS2 IFB ISQ IBSQ VCN VCP squarer
-XLPF   VDD VSS ISQ IFILT CAP IBLPF VCN VCP lpf
-XCAVG  CAP VSS cavg
-XOUT   VDD VSS IFILT IFB IREP VCP outmirror
-XTRIM  VDD VSS IREP IOUT TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VCN VCP trim
-
-* ---------------------------------------------------------------------------
-* Bias
-* ---------------------------------------------------------------------------
+XCORE  VDD VSS IIN IIN VREF VREF ISQ ISQ CAP IOUT TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
++      IBRECT IBVREF IBSQ IBLPF VCN VCP core
 XBIAS  VDD VSS IBIAS IBRECT IBVREF IBSQ IBLPF VCN VCP bias
+XCAVG  CAP VSS cavg
 
 * ---------------------------------------------------------------------------
-* Estimated wire loads
+* Estimated wire loads outside the core
 * ---------------------------------------------------------------------------
-* IIN and VREF run to the pads; the rest are short routes inside the core.
+* IIN and VREF run to the pads, CAP to the capacitor beside the core, and
+* the bias lines from the splitter.
 CWIIN   IIN    VSS 100f
 CWVREF  VREF   VSS 100f
-CWABS1  ABS1   VSS 15f
-CWABS2  ABS2   VSS 15f
-CWISQ   ISQ    VSS 15f
-CWIFB   IFB    VSS 15f
-CWIFILT IFILT  VSS 15f
-CWIREP  IREP   VSS 20f
 CWCAP   CAP    VSS 30f
 CWIOUT  IOUT   VSS 50f
 CWBR    IBRECT VSS 20f

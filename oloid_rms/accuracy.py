@@ -100,7 +100,10 @@ def header_text(header_path, temp=None, vdd=None):
 
 
 def top_text():
-    return (Path(__file__).resolve().parent.parent / "cells" / "oloid_rms.spice").read_text()
+    """The top subcircuit alone; its cells come from the sign-off netlist."""
+    text = (Path(__file__).resolve().parent.parent / "cells" / "oloid_rms.spice").read_text()
+    return "\n".join(line for line in text.splitlines()
+                     if not line.lower().startswith(".include"))
 
 
 def deck(title, header, netlist, body, control):
