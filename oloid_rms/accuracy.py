@@ -19,6 +19,7 @@ MAX_STEP = 5e-6
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
 WORKERS = 4
+DRIFT_SEEDS = range(1, 11)
 
 # figure name: (waveform, RMS current)
 CASES = {
@@ -114,42 +115,119 @@ def deck(title, header, netlist, body, control):
 # ---------------------------------------------------------------------------
 # Trim at 27 C and 1.8 V
 # ---------------------------------------------------------------------------
-MEASURED = re.compile(r"^measured code (\d+) at ([+-]1) nA = (\S+)$")
+MEASURED = re.compile(r"^measured code (\d+) at ([+-]1) nA in (\w+) = (\S+)$")
 
 
-def measure_codes(codes, header, netlist, folder):
-    control = []
-    for code in codes:
-        for k in range(trim.CODE_BITS):
-            control.append(f"alter vt{k} dc={TRIM_VDD * ((code >> k) & 1)}")
-        for sign in ("+1", "-1"):
-            control += [f"alter idc dc={sign}n", "op", "let output = i(vout)",
-                        f"echo \"measured code {code} at {sign} nA = $&output\""]
-    text = deck("production trim", header, netlist, testbench(trim.NOMINAL_CODE), "\n".join(control))
-    log = run_deck(text, folder, "trim")
-    outputs = {}
+def code_lines(code, vdd, where):
+    lines = [f"alter vt{k} dc={vdd * ((code >> k) & 1)}" for k in range(trim.CODE_BITS)]
+    for sign in ("+1", "-1"):
+        lines += [f"alter idc dc={sign}n", "op", "let output = i(vout)",
+                  f"echo \"measured code {code} at {sign} nA in {where} = $&output\""]
+    return lines
+
+
+def read_measured(log, codes, places):
+    """{place: {code: (output at +1 nA, output at -1 nA)}} from a run's log."""
+    found = {}
     for line in log.splitlines():
         match = MEASURED.match(line.strip())
         if match:
             try:
-                value = float(match.group(3))
+                value = float(match.group(4))
             except ValueError:
                 raise SimulationError(f"unparsed trim measurement '{line.strip()}'")
-            outputs.setdefault(int(match.group(1)), {})[match.group(2)] = value
-    missing = [c for c in codes if set(outputs.get(c, {})) != {"+1", "-1"}]
-    if missing:
-        raise SimulationError(f"trim run gave no output for codes {missing}")
-    return {c: (outputs[c]["+1"], outputs[c]["-1"]) for c in codes}
+            found.setdefault(match.group(3), {}).setdefault(int(match.group(1)), {})[match.group(2)] = value
+    result = {}
+    for place in places:
+        outputs = found.get(place, {})
+        missing = [c for c in codes if set(outputs.get(c, {})) != {"+1", "-1"}]
+        if missing:
+            raise SimulationError(f"run gave no output in {place} for codes {missing}")
+        result[place] = {c: (outputs[c]["+1"], outputs[c]["-1"]) for c in codes}
+    return result
 
 
-def production_trim(header_path, netlist, folder):
-    header = header_text(header_path, TRIM_TEMP, TRIM_VDD)
-    first = measure_codes([trim.NOMINAL_CODE], header, netlist, Path(folder) / "trim_nominal")
+def measure_codes(codes, header, netlist, folder, corner=None):
+    """Both polarities at each code at the trim conditions, and at the corner
+    (temperature, supply) in the same run when one is given, so that a
+    mismatch sample keeps its draw."""
+    control = []
+    for code in codes:
+        control += code_lines(code, TRIM_VDD, "trim")
+    places = ["trim"]
+    if corner is not None:
+        temp, vdd = corner
+        control += [f"option temp={temp}", f"alter vdd dc={vdd}"]
+        for code in codes:
+            control += code_lines(code, vdd, "corner")
+        places.append("corner")
+    text = deck("production trim", header, netlist, testbench(trim.NOMINAL_CODE), "\n".join(control))
+    measured = read_measured(run_deck(text, folder, "trim"), codes, places)
+    return measured if corner is not None else measured["trim"]
+
+
+def production_trim(header, netlist, folder, corner=None):
+    """Neighbour search at the trim conditions of an already moved header.
+
+    With a corner, the chosen code is measured there too, and the gain at
+    the corner is returned beside the gains at the trim conditions."""
+    folder = Path(folder)
+    first = measure_codes([trim.NOMINAL_CODE], header, netlist, folder / "trim_nominal")
     gain = trim.polarity_gain(*first[trim.NOMINAL_CODE])
-    codes = [c for c in trim.neighbours(trim.first_code(gain)) if c != trim.NOMINAL_CODE]
-    rest = measure_codes(codes, header, netlist, Path(folder) / "trim_neighbours") if codes else {}
-    gains = {c: trim.polarity_gain(*v) for c, v in {**first, **rest}.items()}
-    return trim.best_code(gains), gains
+    codes = trim.neighbours(trim.first_code(gain))
+    if corner is None:
+        others = [c for c in codes if c != trim.NOMINAL_CODE]
+        rest = measure_codes(others, header, netlist, folder / "trim_neighbours") if others else {}
+        gains = {c: trim.polarity_gain(*v) for c, v in {**first, **rest}.items()}
+        return trim.best_code(gains), gains, None
+    both = measure_codes(codes, header, netlist, folder / "trim_neighbours", corner)
+    gains = {c: trim.polarity_gain(*v) for c, v in both["trim"].items()}
+    code = trim.best_code(gains)
+    return code, gains, trim.polarity_gain(*both["corner"][code])
+
+
+# ---------------------------------------------------------------------------
+# Drift of a trimmed mismatch sample
+# ---------------------------------------------------------------------------
+def mismatch_header(text, seed):
+    """A header with device mismatch on and its draw fixed by seed."""
+    text, switched = re.subn(r"(?m)^\.param\s+MC_MM_SWITCH\s*=\s*\S+", ".param MC_MM_SWITCH=1", text)
+    text, seeded = re.subn(r"(?m)^(\.option.*\bseed\s*=\s*)\d+", rf"\g<1>{seed}", text)
+    if not switched or not seeded:
+        raise SimulationError("the header has no mismatch switch or no seed option")
+    return text
+
+
+def trimmed_drift(gain_trim, gain_corner):
+    """Percent change of a trimmed gain from the trim conditions to the corner."""
+    return 100 * (gain_corner / gain_trim - 1)
+
+
+def worst_excess(drifts, reference):
+    """Largest departure of the samples' drift from the nominal part's, in magnitude."""
+    if not drifts:
+        raise SimulationError("no drift samples")
+    return max(abs(d - reference) for d in drifts)
+
+
+def widen(error, excess):
+    """An error moved away from zero by excess, the way that increases it."""
+    return error + math.copysign(excess, error)
+
+
+def drift_excess(header_path, netlist, folder, corner, pool):
+    """Worst drift of ten fixed-seed samples, trimmed at 27 C and 1.8 V by
+    DC and remeasured by DC at the corner, beyond that of the nominal part."""
+    moved = header_text(header_path, TRIM_TEMP, TRIM_VDD)
+
+    def drift(seed):
+        header = moved if seed is None else mismatch_header(moved, seed)
+        name = "drift_nominal" if seed is None else f"drift_{seed}"
+        code, gains, gain_corner = production_trim(header, netlist, Path(folder) / name, corner)
+        return trimmed_drift(gains[code], gain_corner)
+
+    nominal, *samples = pool.map(drift, [None, *DRIFT_SEEDS])
+    return nominal, worst_excess(samples, nominal)
 
 
 # ---------------------------------------------------------------------------
@@ -183,22 +261,32 @@ def main():
         header_path = os.environ["SIGNOFF_HEADER"]
         netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
         folder = Path(os.environ.get("SIGNOFF_DIR", "build/accuracy"))
+        corner = (float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]))
     except KeyError as missing:
         print(f"accuracy: {missing} is not set", file=sys.stderr)
         return 2
+    except ValueError as garbled:
+        print(f"accuracy: corner temperature or supply unparsed: {garbled}", file=sys.stderr)
+        return 2
     try:
-        code, gains = production_trim(header_path, netlist, folder)
+        header = header_text(header_path, TRIM_TEMP, TRIM_VDD)
+        code, gains, _ = production_trim(header, netlist, folder)
         print(f"trim_code = {code}")
         print(f"trim_gain = {gains[code]:.6g}")
         header = header_text(header_path)
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
             errors = dict(zip(CASES, pool.map(
                 lambda name: waveform_error(name, code, header, netlist, folder), CASES)))
+            nominal_drift, excess = drift_excess(header_path, netlist, folder, corner, pool)
     except (SimulationError, trim.TrimError) as error:
         print(f"accuracy: {error}", file=sys.stderr)
         return 1
+    print(f"drift_nominal_pct = {nominal_drift:.4g}")
+    print(f"drift_excess_pct = {excess:.4g}")
+    print(f"level_sine_pct = {errors['sine_1n'] - errors['sine_10n']:.4g}")
     for name, error in errors.items():
-        print(f"{name}_err_pct = {error:.4g}")
+        print(f"{name}_trimmed_pct = {error:.4g}")
+        print(f"{name}_err_pct = {widen(error, excess):.4g}")
     return 0
 
 

@@ -6,58 +6,30 @@ import re
 import sys
 from pathlib import Path
 
-from .accuracy import deck, header_text, testbench
+from .accuracy import deck, header_text, testbench, top_text
+from .netlist import transistors
 from .spice import SimulationError, run_deck
 from .trim import NOMINAL_CODE
 
 ROOT = Path(__file__).resolve().parent.parent
-DEVICE = re.compile(r"^(X\S+)\s+(\S+)\s+\S+\s+(\S+)\s+.*\s(sky130_fd_pr__[np]fet_01v8)\s", re.IGNORECASE)
 # devices that carry less are off by design (start-up, switches off at the code)
 LEAST_CURRENT = 1e-12
-INSTANCE = re.compile(r"^(X\S+)\s+.*\s(\w+)\s*$")
 # DC inputs: the 1 nA RMS level and the peak of the 10 nA triangle
 INPUTS = {"p1": "1n", "m1": "-1n", "p17": "17.3n", "m17": "-17.3n"}
 
 
-def cell_devices(path):
-    """Transistor instances of one leaf cell file, MOS capacitors left out."""
-    devices = []
-    for line in Path(path).read_text().splitlines():
-        match = DEVICE.match(line.strip())
-        if match and match.group(2).lower() != match.group(3).lower():
-            devices.append((match.group(1).lower(), match.group(4).lower()))
-    return devices
-
-
-def top_instances():
-    """(instance, cell) pairs of the top subcircuit."""
-    pairs = []
-    for line in (ROOT / "cells" / "oloid_rms.spice").read_text().splitlines():
-        match = INSTANCE.match(line.strip())
-        if match:
-            pairs.append((match.group(1).lower(), match.group(2).lower()))
-    return pairs
-
-
-def probes():
-    """ngspice names of every transistor under XDUT, with its block."""
-    names = []
-    for instance, cell in top_instances():
-        path = ROOT / "cells" / f"{cell}.spice"
-        if not path.is_file():
-            continue
-        for device, model in cell_devices(path):
-            names.append((cell, device, f"m.xdut.{instance}.{device}.m{model}"))
-    if not names:
-        raise SimulationError("no transistors found in the cells")
-    return names
+def probes(text=None):
+    """(block, device, ngspice name) of every transistor, MOS capacitors left out."""
+    if text is None:
+        text = "\n".join(path.read_text() for path in sorted((ROOT / "cells").glob("*.spice")))
+    return [(d.block, d.name, d.path) for d in transistors(text) if d.drain != d.source]
 
 
 LINE = re.compile(r"^margin (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)$")
 
 
 def margins(header, netlist, folder):
-    devices = probes()
+    devices = probes(netlist + "\n" + top_text())
     control = []
     for case, current in INPUTS.items():
         control += [f"alter idc dc={current}", "op"]

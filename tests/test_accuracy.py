@@ -60,3 +60,66 @@ def test_header_without_temperature_fails(tmp_path):
     header.write_text("* ss\n.param vdd=1.62\n")
     with pytest.raises(SimulationError):
         accuracy.header_text(header, 27.0, 1.8)
+
+
+# ---------------------------------------------------------------------------
+# Trimmed drift
+# ---------------------------------------------------------------------------
+HEADER = ".param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.option seed=1 abstol=1e-15\n.temp 0\n"
+
+
+def test_mismatch_header_switches_on_and_seeds():
+    text = accuracy.mismatch_header(HEADER, 7)
+    assert ".param MC_MM_SWITCH=1" in text and ".param MC_PR_SWITCH=0" in text
+    assert ".option seed=7 abstol=1e-15" in text
+
+
+@pytest.mark.parametrize("header", [".option seed=1\n", ".param MC_MM_SWITCH=0\n", ""])
+def test_mismatch_header_without_switch_or_seed_fails(header):
+    with pytest.raises(SimulationError):
+        accuracy.mismatch_header(header, 3)
+
+
+def test_trimmed_drift_known_answer():
+    assert accuracy.trimmed_drift(1.0, 1.02) == pytest.approx(2.0)
+    assert accuracy.trimmed_drift(1.02, 1.0) == pytest.approx(-1.9608, abs=1e-4)
+
+
+@pytest.mark.parametrize("drifts", [[0.5, -1.5, 0.2], [0.2, -1.5, 0.5]])
+def test_worst_excess_is_the_largest_departure_in_either_order(drifts):
+    assert accuracy.worst_excess(drifts, 0.5) == pytest.approx(2.0)
+
+
+def test_worst_excess_of_no_samples_fails():
+    with pytest.raises(SimulationError):
+        accuracy.worst_excess([], 0.0)
+
+
+@pytest.mark.parametrize("error, widened", [(1.2, 1.7), (-1.2, -1.7)])
+def test_widen_moves_away_from_zero(error, widened):
+    assert accuracy.widen(error, 0.5) == pytest.approx(widened)
+
+
+LOG = """measured code 31 at +1 nA in trim = 1.01e-09
+measured code 31 at -1 nA in trim = 0.99e-09
+measured code 31 at +1 nA in corner = 1.03e-09
+measured code 31 at -1 nA in corner = 1.01e-09
+"""
+
+
+def test_measured_outputs_by_place():
+    found = accuracy.read_measured(LOG, [31], ["trim", "corner"])
+    assert found["trim"][31] == (1.01e-9, 0.99e-9)
+    assert found["corner"][31] == (1.03e-9, 1.01e-9)
+
+
+def test_measured_output_missing_a_polarity_or_place_fails():
+    with pytest.raises(SimulationError):
+        accuracy.read_measured(LOG.replace("-1 nA in corner", "+1 nA in corner"), [31], ["trim", "corner"])
+    with pytest.raises(SimulationError):
+        accuracy.read_measured(LOG, [31, 32], ["trim"])
+
+
+def test_garbled_measured_output_fails():
+    with pytest.raises(SimulationError):
+        accuracy.read_measured(LOG.replace("1.01e-09\n", "nan-ish\n", 1), [31], ["trim"])
