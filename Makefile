@@ -7,7 +7,7 @@ STAMP   := build/.setup
 SHELL   := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: setup sim gmid test review clean
+.PHONY: setup sim gmid layout test review clean
 
 # ---------------------------------------------------------------------------
 # Pinned Python packages
@@ -28,9 +28,15 @@ gmid: setup
 	$(PYTHON) -m oloid_rms.gmid --out build/gmid
 
 # ---------------------------------------------------------------------------
+# Drawn core, written to build/gds
+# ---------------------------------------------------------------------------
+layout: setup
+	$(PYTHON) layout/core.py
+
+# ---------------------------------------------------------------------------
 # Tests and sign-off
 # ---------------------------------------------------------------------------
-test: setup
+test: setup layout
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG)
 	cat signoff/pending
