@@ -662,10 +662,7 @@ class CoreLayout:
         for element in row.elements:
             _, pins = self.element_cell(element, height)
             for x, y, terminal in pins:
-                if terminal in element.nets:
-                    yield element, element.x + x, y, element.nets[terminal]
-                else:
-                    yield element, element.x + x, y, "VSS" if element.kind == "ptap" else "VDD"
+                yield element, element.x + x, y, element.nets[terminal]
 
     def route(self):
         ports = set(self.core.ports)
@@ -806,7 +803,6 @@ class CoreLayout:
 # ---------------------------------------------------------------------------
 PICTURE = r"""
 import sys
-import klayout.db as db
 import klayout.lay as lay
 view = lay.LayoutView()
 view.load_layout(sys.argv[1], True)
@@ -831,11 +827,12 @@ def render(gds, png, width=900):
 # ---------------------------------------------------------------------------
 def main():
     parser = argparse.ArgumentParser(description="Draw the core cell.")
+    parser.add_argument("--schematic", default=os.path.join(CELLS, "core.spice"))
     parser.add_argument("--out", default=os.path.join(ROOT, "build", "gds", "core.gds"))
     parser.add_argument("--png", help="also render a PNG of the core")
     args = parser.parse_args()
 
-    layout = CoreLayout(os.path.join(CELLS, "core.spice"))
+    layout = CoreLayout(args.schematic)
     layout.plan()
     layout.place_rows()
     layout.route()
