@@ -25,7 +25,7 @@ def sigma_vt(model, width, length):
 # ---------------------------------------------------------------------------
 # Sensitivities
 # ---------------------------------------------------------------------------
-GAIN = re.compile(r"^gain (\S+) = (\S+) (\S+)$")
+GAIN = re.compile(r"^gain (\d+) ([+-]) = (\S+)$")
 
 
 def control(paths):
@@ -33,28 +33,31 @@ def control(paths):
     for index, path in enumerate(["nominal", *paths]):
         if index:
             lines.append(f"alter @{path}[delvto]={STEP}")
-        lines += ["alter idc dc=1n", "op", "let positive = i(vout)",
-                  "alter idc dc=-1n", "op", "let negative = i(vout)",
-                  f"echo \"gain {index} = $&positive $&negative\""]
+        # each value is printed in the plot of its own operating point
+        for sign in ("+", "-"):
+            lines += [f"alter idc dc={sign}1n", "op", "let output = i(vout)",
+                      f"echo \"gain {index} {sign} = $&output\""]
         if index:
             lines.append(f"alter @{path}[delvto]=0")
+        lines.append("destroy all")
     return "\n".join(lines)
 
 
 def read_gains(log, count):
     """Gains at code 32, the nominal first, from a run's log."""
-    gains = {}
+    outputs = {}
     for line in log.splitlines():
         match = GAIN.match(line.strip())
         if match:
             try:
-                positive, negative = float(match.group(2)), float(match.group(3))
+                value = float(match.group(3))
             except ValueError:
                 raise SimulationError(f"unparsed gain line '{line.strip()}'")
-            gains[int(match.group(1))] = (positive + negative) / 2 / 1e-9
-    if sorted(gains) != list(range(count + 1)):
-        raise SimulationError(f"expected {count + 1} gains, found {len(gains)}")
-    return [gains[k] for k in range(count + 1)]
+            outputs.setdefault(int(match.group(1)), {})[match.group(2)] = value
+    complete = [k for k in range(count + 1) if set(outputs.get(k, {})) == {"+", "-"}]
+    if len(complete) != count + 1:
+        raise SimulationError(f"expected {count + 1} gains, found {len(complete)}")
+    return [(outputs[k]["+"] + outputs[k]["-"]) / 2 / 1e-9 for k in range(count + 1)]
 
 
 def shares(found, nominal, shifted):

@@ -71,11 +71,13 @@ def test_shares_add_in_quadrature_per_block():
 
 
 def test_read_gains_in_order():
-    log = "gain 1 = 2e-9 2e-9\ngain 0 = 1e-9 1.2e-9\n"
+    log = "gain 1 + = 2e-9\ngain 1 - = 2e-9\ngain 0 - = 1.2e-9\ngain 0 + = 1e-9\n"
     assert mismatch.read_gains(log, 1) == [pytest.approx(1.1), pytest.approx(2.0)]
 
 
-@pytest.mark.parametrize("log", ["gain 0 = 1e-9 1e-9\n", "gain 0 = 1e-9 1e-9\ngain 1 = x 1e-9\n"])
+@pytest.mark.parametrize("log", ["gain 0 + = 1e-9\ngain 0 - = 1e-9\n",
+                                 "gain 0 + = 1e-9\ngain 0 - = 1e-9\ngain 1 + = 1e-9\n",
+                                 "gain 0 + = 1e-9\ngain 0 - = 1e-9\ngain 1 + = x\ngain 1 - = 1e-9\n"])
 def test_missing_or_garbled_gain_fails(log):
     with pytest.raises(SimulationError):
         mismatch.read_gains(log, 1)
