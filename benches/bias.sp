@@ -10,7 +10,7 @@ VDD vdd 0 dc {vdd} pwl(0 0 1m {vdd}) ac 1
 IREF 0 ibias dc 5n
 RREF ibias 0 100g
 
-XDUT vdd 0 ibias ibrect ibvref ibsq iblpf vcn vcp bias
+XDUT vdd 0 ibias ibrect ibvref ibsq iblpf vcn vcp hold ibtrim bias
 
 * ---------------------------------------------------------------------------
 * block inputs: own nfet diodes behind 0 V ammeters
@@ -23,6 +23,9 @@ VMSQ ibsq lsq 0
 XLSQ lsq lsq 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 VMLPF iblpf llpf 0
 XLLPF llpf llpf 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+VMTRIM ibtrim ltrim 0
+XLTRIM ltrim ltrim 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+CHOLD hold 0 60f
 
 * ---------------------------------------------------------------------------
 * cascode headroom probes at 0.3 and 17.3 nA
@@ -103,7 +106,7 @@ echo "vcn_couple = $&vcn_couple"
 echo "na_couple = $&na_couple"
 
 * start-up from a 1 ms supply ramp, every node from zero
-save i(vmrect) i(vmvref) i(vmsq) i(vmlpf) v(vdd) v(xdut.s) v(xdut.k) v(vcn) v(vcp) v(xdut.pg)
+save i(vmrect) i(vmvref) i(vmsq) i(vmlpf) v(hold) i(vmtrim) v(vdd) v(xdut.s) v(xdut.k) v(vcn) v(vcp) v(xdut.pg)
 save @m.xdut.xmk1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xmk2.msky130_fd_pr__nfet_01v8[id]
 save @m.xdut.xmk3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xmk4.msky130_fd_pr__pfet_01v8[id]
 save @m.xdut.xmsd.msky130_fd_pr__pfet_01v8[id] @m.xdut.xmsi_p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xmsj_p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xmsl.msky130_fd_pr__pfet_01v8[id]
@@ -123,6 +126,14 @@ let ik = ik + abs(@m.xdut.xmsd.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xmsi_
 let startup_pa = ik[n] * 1e12
 echo "start_us = $&start_us"
 echo "startup_pa = $&startup_pa"
+* filter hold: released after the bias has settled
+meas tran hold_fall when v(hold)=0.9 fall=last
+let hold_release_us = hold_fall * 1e6
+let hold_margin_us = hold_release_us - start_us
+let ibtrim_na = i(vmtrim)[n] * 1e9
+echo "hold_release_us = $&hold_release_us"
+echo "hold_margin_us = $&hold_margin_us"
+echo "ibtrim_na = $&ibtrim_na"
 wrdata startup.txt i(vmrect) i(vmvref) i(vmsq) i(vmlpf) v(vdd) v(xdut.s) v(xdut.k) v(vcn) v(vcp) v(xdut.pg)
 .endc
 .end

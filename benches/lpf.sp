@@ -26,7 +26,8 @@ VSQ  isq sqs 0
 * output mirror input level as ammeter
 VOUT vdd out 0.75
 
-XLPF vdd 0 isq out cap ib vcn vcp lpf
+* HOLD low, the clamp and presets off
+XLPF vdd 0 isq out cap ib vcn vcp 0 lpf
 XCAV cap 0 cavg
 
 .control

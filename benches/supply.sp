@@ -1,5 +1,5 @@
 * oloid-rms supply ripple: squarer current under a 50 mVpp 1 MHz square on VDD
-* The leaf blocks are wired as in the top, with a 0 V probe in the ISQ line.
+* The core is wired as in the top, with a 0 V probe between ISQ_SQ and ISQ_LPF.
 
 * ---------------------------------------------------------------------------
 * Supply with ripple, reference and trim code 32
@@ -24,24 +24,14 @@ VOUT iout 0 0.6
 * ---------------------------------------------------------------------------
 * Converter, as in the top
 * ---------------------------------------------------------------------------
-XRECT  vdd 0 iin iin abs1 abs2 ibrect vcn vcp rectifier
-XVREF  vdd 0 vref vref ibvref vcn vcp vref
-XSQ    vdd 0 abs1 abs2 ifb isq_sq ibsq vcn vcp squarer
+XCORE  vdd 0 iin iin vref vref isq_sq isq_lpf cap iout t5 t4 t3 t2 t1 t0
++      ibrect ibvref ibsq iblpf vcn vcp hold ibtrim core
 VPROBE isq_lpf isq_sq 0
-XLPF   vdd 0 isq_lpf ifilt cap iblpf vcn vcp lpf
+XBIAS  vdd 0 ibias ibrect ibvref ibsq iblpf vcn vcp hold ibtrim bias
 XCAVG  cap 0 cavg
-XOUT   vdd 0 ifilt ifb irep vcp outmirror
-XTRIM  vdd 0 irep iout t5 t4 t3 t2 t1 t0 vcn vcp trim
-XBIAS  vdd 0 ibias ibrect ibvref ibsq iblpf vcn vcp bias
 
 CWIIN   iin    0 100f
 CWVREF  vref   0 100f
-CWABS1  abs1   0 15f
-CWABS2  abs2   0 15f
-CWISQ   isq_sq 0 15f
-CWIFB   ifb    0 15f
-CWIFILT ifilt  0 15f
-CWIREP  irep   0 20f
 CWCAP   cap    0 30f
 CWIOUT  iout   0 50f
 CWBR    ibrect 0 20f
@@ -50,6 +40,22 @@ CWBS    ibsq   0 20f
 CWBL    iblpf  0 20f
 CWVCN   vcn    0 40f
 CWVCP   vcp    0 40f
+CWHOLD  hold   0 20f
+CWBT    ibtrim 0 20f
+
+* ---------------------------------------------------------------------------
+* Charge integrator
+* ---------------------------------------------------------------------------
+* The probe current carries the edge charge of the ISQ node, about 1 fC in
+* 1 ns spikes of 1 uA. An average over the printed points counts those
+* spikes by the first-order steps that follow each breakpoint and read
+* -10% or +0.1% by the step limit alone. A capacitor charged by the probe
+* current, less its DC value, is integrated by the same rule as the node,
+* so the edge charge cancels over whole periods.
+FINT  0    qint VPROBE 1
+ISUB  qint 0    dc 0
+CINT  qint 0    1p
+RINT  qint 0    1T
 
 .control
 set num_threads=1
@@ -57,24 +63,32 @@ set num_threads=1
 * each polarity: settled DC, then 100 periods of ripple
 op
 let isq_pos = i(vprobe)
+set isq_pos = "$&isq_pos"
+alter isub dc = $isq_pos
 tran 2n 100u 0 10n
-meas tran ripple_pos avg i(vprobe) from=0 to=100u
-let shift_pos = 100 * (ripple_pos / op1.isq_pos - 1)
+meas tran q0_pos find v(qint) at=0
+meas tran q1_pos find v(qint) at=100u
+let shift_pos = 100 * (q1_pos - q0_pos) * 1p / 100u / $isq_pos
 echo "shift_pos_pct = $&shift_pos"
+set shift_pos = "$&shift_pos"
 
 alter idc dc=-1n
+alter isub dc = 0
 op
 let isq_neg = i(vprobe)
+set isq_neg = "$&isq_neg"
+alter isub dc = $isq_neg
 tran 2n 100u 0 10n
-meas tran ripple_neg avg i(vprobe) from=0 to=100u
-let shift_neg = 100 * (ripple_neg / op2.isq_neg - 1)
+meas tran q0_neg find v(qint) at=0
+meas tran q1_neg find v(qint) at=100u
+let shift_neg = 100 * (q1_neg - q0_neg) * 1p / 100u / $isq_neg
 echo "shift_neg_pct = $&shift_neg"
 
 * the signed shift of larger magnitude
-if abs(shift_neg) > abs(tran1.shift_pos)
+if abs(shift_neg) > abs($shift_pos)
   let shift = shift_neg
 else
-  let shift = tran1.shift_pos
+  let shift = $shift_pos
 end
 echo "isq_shift_pct = $&shift"
 .endc

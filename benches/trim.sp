@@ -11,7 +11,7 @@
 VDD vdd 0 dc {vdd}
 IREF 0 ibias dc 5n
 RREF ibias 0 100g
-XBIAS vdd 0 ibias brect bvref bsq blpf vcn vcp bias
+XBIAS vdd 0 ibias brect bvref bsq blpf vcn vcp hold btrim bias
 XLRECT brect brect 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLVREF bvref bvref 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLSQ bsq bsq 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -26,7 +26,7 @@ IIN in 0 dc 1n ac 1
 XOM vdd 0 in ifb irep vcp outmirror
 VMFB ifb lfb 0
 XLFB lfb lfb 0 0 sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTRIM vdd 0 irep iout t5 t4 t3 t2 t1 t0 vcn vcp trim
+XTRIM vdd 0 irep iout t5 t4 t3 t2 t1 t0 vcn vcp btrim trim
 VOUT iout 0 dc 0.6
 * trim code as one swept source, decoded into static levels
 VCODE code 0 dc 0
@@ -53,6 +53,7 @@ while j < 2
   let lsb = (g[63] - g[0]) / 63
   let steps = abs((g[1,63] - g[0,62]) / lsb - 1)
   let dnl = vecmax(steps)
+  let dnl_msb = abs((g[32] - g[31]) / lsb - 1)
   if dnl > worst_dnl
     let worst_dnl = dnl
   end
@@ -65,6 +66,7 @@ while j < 2
     echo "g32 = $&g32"
     echo "g63 = $&g63"
     echo "ifb_ratio = $&ifb"
+    echo "dnl_msb_lsb = $&dnl_msb"
   else
     echo "g0_10n = $&g0"
     echo "g32_10n = $&g32"
@@ -114,6 +116,31 @@ let dlo = ($glo / $gmid - 1) * 100
 let dhi = (ghi / $gmid - 1) * 100
 echo "vout_lo_pct = $&dlo"
 echo "vout_hi_pct = $&dhi"
+
+* trim line response, 1 nA and 10 nA
+* The pin current against IN's AC current, from the follower-driven line.
+save i(vout) v(xtrim.pd) v(xtrim.pg)
+ac dec 20 10 1meg
+let h = abs(i(vout)) / abs(i(vout)[0])
+let hpeak = vecmax(h)
+meas ac pole_1n_hz when h=0.7071 fall=last
+let peak_1n_db = 20 * log10(hpeak)
+echo "pole_1n_hz = $&pole_1n_hz"
+echo "peak_1n_db = $&peak_1n_db"
+alter iin dc = 10n
+ac dec 20 10 1meg
+let h = abs(i(vout)) / abs(i(vout)[0])
+let hpeak = vecmax(h)
+meas ac pole_10n_hz when h=0.7071 fall=last
+let peak_10n_db = 20 * log10(hpeak)
+echo "pole_10n_hz = $&pole_10n_hz"
+echo "peak_10n_db = $&peak_10n_db"
+alter iin dc = 1n
+
+* diode headroom at 1 nA, VSD of the diode units
+op
+let diode_vsd_mv = (v(vdd) - v(xtrim.pd)) * 1000
+echo "diode_vsd_mv = $&diode_vsd_mv"
 
 * gate line of the output mirror
 alter vout dc = 0.6

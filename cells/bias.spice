@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * bias.spice   bias splitter, cascode lines and start-up
 * ---------------------------------------------------------------------------
-.subckt bias VDD VSS IBIAS IBRECT IBVREF IBSQ IBLPF VCN VCP
+.subckt bias VDD VSS IBIAS IBRECT IBVREF IBSQ IBLPF VCN VCP HOLD IBTRIM
 
 * reference stack
 XMNC0 IBIAS IBIAS na VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58                       $ 5 nA at 1.2e-9 A/um as every nfet cascode here, so copies see VDS = VGS(MN0)
@@ -99,6 +99,17 @@ XMIBLPF_0 pl pg VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 
 XMIBLPF_1 pl pg VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                        $ 0.31 nA unit, IC 0.005, gm/ID 22 /V (pfet L=4 tt)
 XMIBLPF_C IBLPF VCP pl VDD sky130_fd_pr__pfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58                   $ 0.625 nA at 2e-10 A/um, VSG 0.57 V + body (pfet L=0.5 tt), small drain for ramp pickup
 
+* IBTRIM output
+XMIBTRIM_0 pt pg VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                       $ 0.31 nA unit, IC 0.005, gm/ID 22 /V (pfet L=4 tt)
+XMIBTRIM_1 pt pg VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                       $ 0.31 nA unit, IC 0.005, gm/ID 22 /V (pfet L=4 tt)
+XMIBTRIM_2 pt pg VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                       $ 0.31 nA unit, IC 0.005, gm/ID 22 /V (pfet L=4 tt)
+XMIBTRIM_3 pt pg VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                       $ 0.31 nA unit, IC 0.005, gm/ID 22 /V (pfet L=4 tt)
+XMIBTRIM_4 pt pg VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                       $ 0.31 nA unit, IC 0.005, gm/ID 22 /V (pfet L=4 tt)
+XMIBTRIM_5 pt pg VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                       $ 0.31 nA unit, IC 0.005, gm/ID 22 /V (pfet L=4 tt)
+XMIBTRIM_6 pt pg VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                       $ 0.31 nA unit, IC 0.005, gm/ID 22 /V (pfet L=4 tt)
+XMIBTRIM_7 pt pg VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                       $ 0.31 nA unit, IC 0.005, gm/ID 22 /V (pfet L=4 tt)
+XMIBTRIM_C IBTRIM VCP pt VDD sky130_fd_pr__pfet_01v8 W=12 L=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58              $ 2.5 nA at 2e-10 A/um, as XMIBRECT_C
+
 * VCN generator feed
 XMVCN_0 pn pg VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ 0.31 nA unit, IC 0.005, gm/ID 22 /V (pfet L=4 tt)
 XMVCN_1 pn pg VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ 0.31 nA unit, IC 0.005, gm/ID 22 /V (pfet L=4 tt)
@@ -122,6 +133,16 @@ XMSL S K VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 
 XMSJ_P KB K VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                     $ full-swing gate for the pull-up kicks
 XMSJ_N KB K VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                     $ full-swing gate for the pull-up kicks
 XMSC VSS S VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=10 ad=1.74 as=1.74 pd=12.58 ps=12.58                          $ 0.5 pF on S sets the kick length
+
+* filter hold
+* HOLD is high from the supply ramp until a weak copy of the settled bias
+* has charged D past the inverter threshold, about 1 ms later. The kick
+* latch above cannot serve, because it latches during the ramp itself.
+XMHD hd pg VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ 0.31 nA unit, charges D once pg is at its level
+XMHDC D VCP hd VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                   $ waits for VCP as well
+XMHC D VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16                                                            $ 0.5 pF on D sets the delay, a MIM so that D stays down during the ramp
+XMHI_P HOLD D VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                 $ long channel limits the crossing current of the slow edge
+XMHI_N HOLD D VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                 $ long channel limits the crossing current of the slow edge
 
 * start-up kick
 XMK1 pg K VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                       $ pulls the pfet mirror gate down

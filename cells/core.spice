@@ -12,13 +12,13 @@
 * ISQ_SQ and ISQ_LPF) are joined one level up, so that a bench can open
 * either loop or probe the squarer current on the extracted cell.
 .subckt core VDD VSS SENSE_IIN FORCE_IIN SENSE_VREF FORCE_VREF ISQ_SQ ISQ_LPF
-+ CAP IOUT TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IBRECT IBVREF IBSQ IBLPF VCN VCP
++ CAP IOUT TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IBRECT IBVREF IBSQ IBLPF VCN VCP HOLD IBTRIM
 
 XRECT  VDD VSS SENSE_IIN FORCE_IIN ABS1 ABS2 IBRECT VCN VCP rectifier
 XVREF  VDD VSS SENSE_VREF FORCE_VREF IBVREF VCN VCP vref
 XSQ    VDD VSS ABS1 ABS2 IFB ISQ_SQ IBSQ VCN VCP squarer
-XLPF   VDD VSS ISQ_LPF IFILT CAP IBLPF VCN VCP lpf
+XLPF   VDD VSS ISQ_LPF IFILT CAP IBLPF VCN VCP HOLD lpf
 XOUT   VDD VSS IFILT IFB IREP VCP outmirror
-XTRIM  VDD VSS IREP IOUT TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VCN VCP trim
+XTRIM  VDD VSS IREP IOUT TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VCN VCP IBTRIM trim
 
 .ends core

@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * lpf.spice   first-order log-domain current-mode low-pass filter
 * ---------------------------------------------------------------------------
-.subckt lpf VDD VSS ISQ OUT CAP IB VCN VCP
+.subckt lpf VDD VSS ISQ OUT CAP IB VCN VCP HOLD
 
 * input mirror
 XPI ISQ ISQ VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ IC 0.06 at 30 nA, VSG 0.75 V keeps ISQ near VDD - 0.6 (pfet L=4 tt)
@@ -47,6 +47,24 @@ XQY TY  VCP PY  VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8
 XPZ PZ  TY  VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 copy of IY into CAP
 XQZ CAP VCP PZ  VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same unit as XQY
 XIZ CAP IB  VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ I0 sink, IC 0.006 (nfet L=8 tt)
+
+* start-up clamp
+* HOLD stays at VDD until the splitter has started, so CAP starts from VSS
+* and the loop rises from below. Two long devices in series keep the leakage
+* into CAP at a few fA once HOLD is low, even at ff_hot.
+XCL1 CAP HOLD CL  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sinks the ramp's charge, several uA with HOLD at VDD
+XCL2 CL  HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stacked, VGS below zero on XCL1 when off
+
+* output line preset
+* With CAP at VSS the output and FB mirror lines would rise to VDD, and on
+* release IOUT would need ms to pull them back while CAP overshoots. During
+* HOLD each line carries a 3 nA preset instead, so its current starts above
+* IOUT and decays onto it, and IFB never lags IOUT. The preset is kept small
+* so that the trim line has only a few nA to follow.
+XHO1 OUT  HOLD HO  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, off once HOLD falls
+XHO2 HO   IB   VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ ten I0 units, 3 nA
+XHF1 FB   HOLD HF  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, off once HOLD falls
+XHF2 HF   IB   VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ ten I0 units, 3 nA
 
 * bias mirror
 XI1 IB  IB  VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of the IB diode, drain near CAP like the I0 sink

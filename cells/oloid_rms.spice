@@ -11,8 +11,8 @@
 * Core, splitter and averaging capacitor
 * ---------------------------------------------------------------------------
 XCORE  VDD VSS IIN IIN VREF VREF ISQ ISQ CAP IOUT TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
-+      IBRECT IBVREF IBSQ IBLPF VCN VCP core
-XBIAS  VDD VSS IBIAS IBRECT IBVREF IBSQ IBLPF VCN VCP bias
++      IBRECT IBVREF IBSQ IBLPF VCN VCP HOLD IBTRIM core
+XBIAS  VDD VSS IBIAS IBRECT IBVREF IBSQ IBLPF VCN VCP HOLD IBTRIM bias
 XCAVG  CAP VSS cavg
 
 * ---------------------------------------------------------------------------
@@ -30,5 +30,7 @@ CWBS    IBSQ   VSS 20f
 CWBL    IBLPF  VSS 20f
 CWVCN   VCN    VSS 40f
 CWVCP   VCP    VSS 40f
+CWHOLD  HOLD   VSS 20f
+CWBT    IBTRIM VSS 20f
 
 .ends oloid_rms

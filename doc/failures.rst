@@ -131,3 +131,88 @@ the kit scales only its mismatch with mult. The ripple row did not catch it:
 the pin ripple rose only from 0.54% to 2.1% at tt, because the trim mirror's
 large gate line adds a second pole of about 2 ms after the filter. The planted
 fault stays as a listed miss until a row sees the filter's own time constant.
+
+9 Back end: supply ripple, start-up and trim line
+=================================================
+
+The back end (squarer, filter, splitter, output and trim mirrors) was
+revised for the supply, start-up and trim line findings. Figures are from
+``signoff sim signoff/oloid_rms.toml BENCH --corner CORNER`` on the schematic
+unless another command is named.
+
+9.1 Supply ripple was a measurement artefact
+--------------------------------------------
+
+The inner nodes of the squarer and the filter were saved through the
+ripple with the ripple on the filter's supply alone (the case that gave
+-10.5%). The mean of every squarer node over the 100th period moved by less
+than 0.1 mV from its operating point, and the mean drain current of the
+squarer's output device XKD moved by -0.02%. No node stores edge charge.
+The ISQ node follows VDD by 45 mV through the filter's pfet diode, so the
+probe carries about 1 fC in 1 uA spikes at every edge. ngspice takes a
+first-order step after each breakpoint, and a mean over the computed points
+then counts those spikes unevenly. The alternating +4.3 and -2.3 nA of the
+first review are the trapezoidal ringing of that node from step to step,
+and single periods read from -60% to +5%.
+
+The following table gives the shift at tt with the old mean and with a
+charge integrator (a capacitor charged by the probe current less its DC
+value, which is integrated by the same rule as the node).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Mean over the points
+     - Charge integrator
+   * - step limit 10 ns
+     - -10.47%
+     - +0.114%
+   * - step limit 5 ns
+     - -3.62%
+     - +0.127%
+   * - step limit 1 ns
+     - +0.097%
+     - +0.088%
+   * - Gear, step limit 10 ns
+     - -15.83%
+     - +0.053%
+
+Fix: the supply bench now reads the shift from the charge integrator, and it
+probes ISQ between the core's ISQ_SQ and ISQ_LPF ports. No cascode was added
+to the squarer. ``benches/supply_blocks.sp`` (``signoff sim
+benches/review.toml supply_blocks``) applies the ripple to one block's
+supply at a time with the same integrator.
+
+9.2 Start-up
+------------
+
+The splitter's kick latch (K) never rises during a 1 ms ramp, because its
+latch pulls S up with VDD, so it cannot mark the end of start-up. A new
+detector charges a 0.5 pF MIM capacitor (D) from a weak copy of the settled
+bias through a VCP cascode, and an inverter drives HOLD high until D crosses
+its threshold, about 0.2 ms after the bias has settled at tt. HOLD clamps CAP
+to VSS through two stacked long nfets. A first MOS capacitor on D was
+depleted at low voltage and let D follow the ramp, so HOLD never rose.
+
+Clamping CAP alone made start-up worse (47.1 ms, peak over final 42 at tt).
+With IOUT near zero the output mirror line and the filter's FB line rise to
+VDD, and after the release IOUT needs milliseconds to pull them back, while
+the squarer, with IFB near zero, drives CAP to 0.35 V. During HOLD both
+lines now carry a 3 nA preset from the filter's I0 mirror, so their
+currents decay onto IOUT from above and IFB never lags IOUT. CAP then rises
+from VSS without overshoot.
+
+9.3 Trim line follower
+----------------------
+
+The trim diode's cascode was removed and its drains drive the 46 pF gate
+line through an nfet follower on a 10 nA tail (2.5 nA from the splitter's
+new IBTRIM output, mirrored 1:4). A 6 pF MIM capacitor from the diode drain
+to VDD sets the follower loop's crossover. With the follower four times
+W=100 L=0.5 the diode keeps 179 mV of VSD at 1 nA (133 mV with W=100, and
+28 mV with W=4 L=1, which raised the gain by 40%). The cost is a level
+dependence: g32 is 1.0122 at 1 nA and 1.0026 at 10 nA (1.0101 and 1.0088
+before), because the diode's VSD now grows with current while the output
+units sit at the cascode level. The trim bench also shows 7.6 dB of peaking
+at 10 nA, where the loop crossover passes the follower pole.
