@@ -216,3 +216,36 @@ dependence: g32 is 1.0122 at 1 nA and 1.0026 at 10 nA (1.0101 and 1.0088
 before), because the diode's VSD now grows with current while the output
 units sit at the cascode level. The trim bench also shows 7.6 dB of peaking
 at 10 nA, where the loop crossover passes the follower pole.
+
+9.4 Results and open rows
+-------------------------
+
+The rows after these changes are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row and corner
+     - Before
+     - After
+   * - supply_ripple, tt, ss_cold, ff_hot
+     - -10.8%, -11.1%, -10.4%
+     - +0.46%, +0.86%, +0.47%
+   * - startup, tt, ss_cold, ff_hot
+     - 53.3, 44.8, 50.4 ms
+     - 27.3 (diagnostic deck), 29.7, 25.6 ms
+   * - settling, ff_hot
+     - 
+     - 19.8 ms
+   * - power, tt
+     - 0.379 uW
+     - 0.403 uW
+   * - ripple with the cavg_mult fault, tt
+     - 2.1%
+     - 6.16% (caught)
+   * - gain_untrimmed, ss_cold, 30 samples
+     - sigma 9.15%, -14.2 to +30.5%, 3 outside
+     - sigma 10.8%, -16.1 to +31.9%, 8 outside
+
+The gain spread grew and is not yet explained. The devices of the back end
+were not resized for matching.
