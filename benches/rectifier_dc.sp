@@ -26,7 +26,8 @@ CIN  vref iin 0.5p
 CWI  iin 0 0.1p
 CWV  vref 0 0.1p
 
-XREC vdd 0 iin iin abs1 abs2 ibr vcn vcp rectifier
+VFM  iin force 0
+XREC vdd 0 iin force abs1 abs2 ibr vcn vcp rectifier
 XREF vdd 0 vref vref ibv vcn vcp vref
 
 * squarer input diodes, each behind a 0 V ammeter
@@ -61,5 +62,25 @@ meas dc abs_at_zero find i(va1) when i(vim) = 0
 meas dc iin_level_v find v(iin) when i(vim) = 0
 let iq_pa = abs_at_zero * 1e12 / 2
 echo "iq_pa = $&iq_pa"
+
+* abs(Iin) against Iin
+* Excess of the ABS1 copy over abs(Iin), and the share of Iin that the
+* force port does not carry, at six DC points.
+foreach sign 1 -1
+  if $sign = 1
+    set side = p
+  else
+    set side = m
+  end
+  foreach pa 300 1000 10000
+    let level = $sign * $pa * 1e-12
+    alter IIN dc = $&level
+    op
+    let excess = (i(va1) - abs(i(vim))) * 1e12
+    let lost = (i(vim) - i(vfm)) * 1e12
+    echo "abs_excess_{$side}{$pa}_pa = $&excess"
+    echo "force_lost_{$side}{$pa}_pa = $&lost"
+  end
+end
 .endc
 .end

@@ -44,457 +44,64 @@ XDA2 abs2 abs2 0 0 sky130_fd_pr__nfet_01v8 W=14 L=4 ad=4.06 as=4.06 pd=28.58 ps=
 set num_threads=1
 option noinit
 
-* Loop gain from the two runs, V at the sense side and I through the
-* series source: T = -1/(1 - 1/(2(I1 V2 - V1 I2) + V1 + I2)).
+* ---------------------------------------------------------------------------
+* Sweep over both loops and the DC inputs
+* ---------------------------------------------------------------------------
+* Each point takes two AC runs, one with the series voltage probe and one
+* with the shunt current probe, and combines them into the loop gain
+* T = -1/(1 - 1/(2(I1 V2 - V1 I2) + V1 + I2)). The points are +-1, +-3,
+* +-10 and +-17.3 nA, named p1 to m17.
 let pm_min = 1000
-
-* rect at 1n
-alter IIN dc = 1n
-alter VPR acmag = 1
-alter IPR acmag = 0
-ac dec 20 10 10meg
-set run1 = $curplot
-alter VPR acmag = 0
-alter IPR acmag = 1
-ac dec 20 10 10meg
-alter IPR acmag = 0
-let v1 = {$run1}.v(rsense)
-let i1 = {$run1}.vpr#branch
-let loopgain = -1/(1 - 1/(2*(i1*v(rsense) - v1*vpr#branch) + v1 + vpr#branch))
-let gain_db = db(loopgain)
-let phase_deg = 180/pi*cph(loopgain)
-meas ac fc_hz when gain_db=0 fall=1
-meas ac phase_c find phase_deg when gain_db=0 fall=1
-let pm = 180 + phase_c
-let fck = fc_hz / 1e3
-let dc_db = gain_db[0]
-echo "pm_rect_p1 = $&pm"
-echo "fc_rect_p1_khz = $&fck"
-echo "dcgain_rect_p1_db = $&dc_db"
-if pm < pm_min
-  let pm_min = pm
+foreach loop rect vref
+  if $loop eq rect
+    set vprobe = vpr
+    set iprobe = ipr
+    set node = rsense
+  else
+    set vprobe = vpv
+    set iprobe = ipv
+    set node = vsense
+  end
+  foreach side p m
+    foreach mag 1 3 10 17
+      let level = $mag * 1e-9
+      if $mag = 17
+        let level = 17.3e-9
+      end
+      if $side eq m
+        let level = -level
+      end
+      alter IIN dc = $&level
+      alter $vprobe acmag = 1
+      alter $iprobe acmag = 0
+      ac dec 20 10 10meg
+      set run1 = $curplot
+      alter $vprobe acmag = 0
+      alter $iprobe acmag = 1
+      ac dec 20 10 10meg
+      alter $iprobe acmag = 0
+      let v1 = {$run1}.v($node)
+      let i1 = {$run1}.{$vprobe}#branch
+      let v2 = v($node)
+      let i2 = {$vprobe}#branch
+      let loopgain = -1/(1 - 1/(2*(i1*v2 - v1*i2) + v1 + i2))
+      let gain_db = db(loopgain)
+      let phase_deg = 180/pi*cph(loopgain)
+      meas ac fc_hz when gain_db=0 fall=1
+      meas ac phase_c find phase_deg when gain_db=0 fall=1
+      let pm = 180 + phase_c
+      let fck = fc_hz / 1e3
+      let dc_db = gain_db[0]
+      echo "pm_{$loop}_{$side}{$mag} = $&pm"
+      echo "fc_{$loop}_{$side}{$mag}_khz = $&fck"
+      echo "dcgain_{$loop}_{$side}{$mag}_db = $&dc_db"
+      if pm < pm_min
+        let pm_min = pm
+      end
+      destroy all
+    end
+  end
 end
-destroy all
-
-* rect at -1n
-alter IIN dc = -1n
-alter VPR acmag = 1
-alter IPR acmag = 0
-ac dec 20 10 10meg
-set run1 = $curplot
-alter VPR acmag = 0
-alter IPR acmag = 1
-ac dec 20 10 10meg
-alter IPR acmag = 0
-let v1 = {$run1}.v(rsense)
-let i1 = {$run1}.vpr#branch
-let loopgain = -1/(1 - 1/(2*(i1*v(rsense) - v1*vpr#branch) + v1 + vpr#branch))
-let gain_db = db(loopgain)
-let phase_deg = 180/pi*cph(loopgain)
-meas ac fc_hz when gain_db=0 fall=1
-meas ac phase_c find phase_deg when gain_db=0 fall=1
-let pm = 180 + phase_c
-let fck = fc_hz / 1e3
-let dc_db = gain_db[0]
-echo "pm_rect_m1 = $&pm"
-echo "fc_rect_m1_khz = $&fck"
-echo "dcgain_rect_m1_db = $&dc_db"
-if pm < pm_min
-  let pm_min = pm
-end
-destroy all
-
-* rect at 3n
-alter IIN dc = 3n
-alter VPR acmag = 1
-alter IPR acmag = 0
-ac dec 20 10 10meg
-set run1 = $curplot
-alter VPR acmag = 0
-alter IPR acmag = 1
-ac dec 20 10 10meg
-alter IPR acmag = 0
-let v1 = {$run1}.v(rsense)
-let i1 = {$run1}.vpr#branch
-let loopgain = -1/(1 - 1/(2*(i1*v(rsense) - v1*vpr#branch) + v1 + vpr#branch))
-let gain_db = db(loopgain)
-let phase_deg = 180/pi*cph(loopgain)
-meas ac fc_hz when gain_db=0 fall=1
-meas ac phase_c find phase_deg when gain_db=0 fall=1
-let pm = 180 + phase_c
-let fck = fc_hz / 1e3
-let dc_db = gain_db[0]
-echo "pm_rect_p3 = $&pm"
-echo "fc_rect_p3_khz = $&fck"
-echo "dcgain_rect_p3_db = $&dc_db"
-if pm < pm_min
-  let pm_min = pm
-end
-destroy all
-
-* rect at -3n
-alter IIN dc = -3n
-alter VPR acmag = 1
-alter IPR acmag = 0
-ac dec 20 10 10meg
-set run1 = $curplot
-alter VPR acmag = 0
-alter IPR acmag = 1
-ac dec 20 10 10meg
-alter IPR acmag = 0
-let v1 = {$run1}.v(rsense)
-let i1 = {$run1}.vpr#branch
-let loopgain = -1/(1 - 1/(2*(i1*v(rsense) - v1*vpr#branch) + v1 + vpr#branch))
-let gain_db = db(loopgain)
-let phase_deg = 180/pi*cph(loopgain)
-meas ac fc_hz when gain_db=0 fall=1
-meas ac phase_c find phase_deg when gain_db=0 fall=1
-let pm = 180 + phase_c
-let fck = fc_hz / 1e3
-let dc_db = gain_db[0]
-echo "pm_rect_m3 = $&pm"
-echo "fc_rect_m3_khz = $&fck"
-echo "dcgain_rect_m3_db = $&dc_db"
-if pm < pm_min
-  let pm_min = pm
-end
-destroy all
-
-* rect at 10n
-alter IIN dc = 10n
-alter VPR acmag = 1
-alter IPR acmag = 0
-ac dec 20 10 10meg
-set run1 = $curplot
-alter VPR acmag = 0
-alter IPR acmag = 1
-ac dec 20 10 10meg
-alter IPR acmag = 0
-let v1 = {$run1}.v(rsense)
-let i1 = {$run1}.vpr#branch
-let loopgain = -1/(1 - 1/(2*(i1*v(rsense) - v1*vpr#branch) + v1 + vpr#branch))
-let gain_db = db(loopgain)
-let phase_deg = 180/pi*cph(loopgain)
-meas ac fc_hz when gain_db=0 fall=1
-meas ac phase_c find phase_deg when gain_db=0 fall=1
-let pm = 180 + phase_c
-let fck = fc_hz / 1e3
-let dc_db = gain_db[0]
-echo "pm_rect_p10 = $&pm"
-echo "fc_rect_p10_khz = $&fck"
-echo "dcgain_rect_p10_db = $&dc_db"
-if pm < pm_min
-  let pm_min = pm
-end
-destroy all
-
-* rect at -10n
-alter IIN dc = -10n
-alter VPR acmag = 1
-alter IPR acmag = 0
-ac dec 20 10 10meg
-set run1 = $curplot
-alter VPR acmag = 0
-alter IPR acmag = 1
-ac dec 20 10 10meg
-alter IPR acmag = 0
-let v1 = {$run1}.v(rsense)
-let i1 = {$run1}.vpr#branch
-let loopgain = -1/(1 - 1/(2*(i1*v(rsense) - v1*vpr#branch) + v1 + vpr#branch))
-let gain_db = db(loopgain)
-let phase_deg = 180/pi*cph(loopgain)
-meas ac fc_hz when gain_db=0 fall=1
-meas ac phase_c find phase_deg when gain_db=0 fall=1
-let pm = 180 + phase_c
-let fck = fc_hz / 1e3
-let dc_db = gain_db[0]
-echo "pm_rect_m10 = $&pm"
-echo "fc_rect_m10_khz = $&fck"
-echo "dcgain_rect_m10_db = $&dc_db"
-if pm < pm_min
-  let pm_min = pm
-end
-destroy all
-
-* rect at 17.3n
-alter IIN dc = 17.3n
-alter VPR acmag = 1
-alter IPR acmag = 0
-ac dec 20 10 10meg
-set run1 = $curplot
-alter VPR acmag = 0
-alter IPR acmag = 1
-ac dec 20 10 10meg
-alter IPR acmag = 0
-let v1 = {$run1}.v(rsense)
-let i1 = {$run1}.vpr#branch
-let loopgain = -1/(1 - 1/(2*(i1*v(rsense) - v1*vpr#branch) + v1 + vpr#branch))
-let gain_db = db(loopgain)
-let phase_deg = 180/pi*cph(loopgain)
-meas ac fc_hz when gain_db=0 fall=1
-meas ac phase_c find phase_deg when gain_db=0 fall=1
-let pm = 180 + phase_c
-let fck = fc_hz / 1e3
-let dc_db = gain_db[0]
-echo "pm_rect_p17 = $&pm"
-echo "fc_rect_p17_khz = $&fck"
-echo "dcgain_rect_p17_db = $&dc_db"
-if pm < pm_min
-  let pm_min = pm
-end
-destroy all
-
-* rect at -17.3n
-alter IIN dc = -17.3n
-alter VPR acmag = 1
-alter IPR acmag = 0
-ac dec 20 10 10meg
-set run1 = $curplot
-alter VPR acmag = 0
-alter IPR acmag = 1
-ac dec 20 10 10meg
-alter IPR acmag = 0
-let v1 = {$run1}.v(rsense)
-let i1 = {$run1}.vpr#branch
-let loopgain = -1/(1 - 1/(2*(i1*v(rsense) - v1*vpr#branch) + v1 + vpr#branch))
-let gain_db = db(loopgain)
-let phase_deg = 180/pi*cph(loopgain)
-meas ac fc_hz when gain_db=0 fall=1
-meas ac phase_c find phase_deg when gain_db=0 fall=1
-let pm = 180 + phase_c
-let fck = fc_hz / 1e3
-let dc_db = gain_db[0]
-echo "pm_rect_m17 = $&pm"
-echo "fc_rect_m17_khz = $&fck"
-echo "dcgain_rect_m17_db = $&dc_db"
-if pm < pm_min
-  let pm_min = pm
-end
-destroy all
-
-* vref at 1n
-alter IIN dc = 1n
-alter VPV acmag = 1
-alter IPV acmag = 0
-ac dec 20 10 10meg
-set run1 = $curplot
-alter VPV acmag = 0
-alter IPV acmag = 1
-ac dec 20 10 10meg
-alter IPV acmag = 0
-let v1 = {$run1}.v(vsense)
-let i1 = {$run1}.vpv#branch
-let loopgain = -1/(1 - 1/(2*(i1*v(vsense) - v1*vpv#branch) + v1 + vpv#branch))
-let gain_db = db(loopgain)
-let phase_deg = 180/pi*cph(loopgain)
-meas ac fc_hz when gain_db=0 fall=1
-meas ac phase_c find phase_deg when gain_db=0 fall=1
-let pm = 180 + phase_c
-let fck = fc_hz / 1e3
-let dc_db = gain_db[0]
-echo "pm_vref_p1 = $&pm"
-echo "fc_vref_p1_khz = $&fck"
-echo "dcgain_vref_p1_db = $&dc_db"
-if pm < pm_min
-  let pm_min = pm
-end
-destroy all
-
-* vref at -1n
-alter IIN dc = -1n
-alter VPV acmag = 1
-alter IPV acmag = 0
-ac dec 20 10 10meg
-set run1 = $curplot
-alter VPV acmag = 0
-alter IPV acmag = 1
-ac dec 20 10 10meg
-alter IPV acmag = 0
-let v1 = {$run1}.v(vsense)
-let i1 = {$run1}.vpv#branch
-let loopgain = -1/(1 - 1/(2*(i1*v(vsense) - v1*vpv#branch) + v1 + vpv#branch))
-let gain_db = db(loopgain)
-let phase_deg = 180/pi*cph(loopgain)
-meas ac fc_hz when gain_db=0 fall=1
-meas ac phase_c find phase_deg when gain_db=0 fall=1
-let pm = 180 + phase_c
-let fck = fc_hz / 1e3
-let dc_db = gain_db[0]
-echo "pm_vref_m1 = $&pm"
-echo "fc_vref_m1_khz = $&fck"
-echo "dcgain_vref_m1_db = $&dc_db"
-if pm < pm_min
-  let pm_min = pm
-end
-destroy all
-
-* vref at 3n
-alter IIN dc = 3n
-alter VPV acmag = 1
-alter IPV acmag = 0
-ac dec 20 10 10meg
-set run1 = $curplot
-alter VPV acmag = 0
-alter IPV acmag = 1
-ac dec 20 10 10meg
-alter IPV acmag = 0
-let v1 = {$run1}.v(vsense)
-let i1 = {$run1}.vpv#branch
-let loopgain = -1/(1 - 1/(2*(i1*v(vsense) - v1*vpv#branch) + v1 + vpv#branch))
-let gain_db = db(loopgain)
-let phase_deg = 180/pi*cph(loopgain)
-meas ac fc_hz when gain_db=0 fall=1
-meas ac phase_c find phase_deg when gain_db=0 fall=1
-let pm = 180 + phase_c
-let fck = fc_hz / 1e3
-let dc_db = gain_db[0]
-echo "pm_vref_p3 = $&pm"
-echo "fc_vref_p3_khz = $&fck"
-echo "dcgain_vref_p3_db = $&dc_db"
-if pm < pm_min
-  let pm_min = pm
-end
-destroy all
-
-* vref at -3n
-alter IIN dc = -3n
-alter VPV acmag = 1
-alter IPV acmag = 0
-ac dec 20 10 10meg
-set run1 = $curplot
-alter VPV acmag = 0
-alter IPV acmag = 1
-ac dec 20 10 10meg
-alter IPV acmag = 0
-let v1 = {$run1}.v(vsense)
-let i1 = {$run1}.vpv#branch
-let loopgain = -1/(1 - 1/(2*(i1*v(vsense) - v1*vpv#branch) + v1 + vpv#branch))
-let gain_db = db(loopgain)
-let phase_deg = 180/pi*cph(loopgain)
-meas ac fc_hz when gain_db=0 fall=1
-meas ac phase_c find phase_deg when gain_db=0 fall=1
-let pm = 180 + phase_c
-let fck = fc_hz / 1e3
-let dc_db = gain_db[0]
-echo "pm_vref_m3 = $&pm"
-echo "fc_vref_m3_khz = $&fck"
-echo "dcgain_vref_m3_db = $&dc_db"
-if pm < pm_min
-  let pm_min = pm
-end
-destroy all
-
-* vref at 10n
-alter IIN dc = 10n
-alter VPV acmag = 1
-alter IPV acmag = 0
-ac dec 20 10 10meg
-set run1 = $curplot
-alter VPV acmag = 0
-alter IPV acmag = 1
-ac dec 20 10 10meg
-alter IPV acmag = 0
-let v1 = {$run1}.v(vsense)
-let i1 = {$run1}.vpv#branch
-let loopgain = -1/(1 - 1/(2*(i1*v(vsense) - v1*vpv#branch) + v1 + vpv#branch))
-let gain_db = db(loopgain)
-let phase_deg = 180/pi*cph(loopgain)
-meas ac fc_hz when gain_db=0 fall=1
-meas ac phase_c find phase_deg when gain_db=0 fall=1
-let pm = 180 + phase_c
-let fck = fc_hz / 1e3
-let dc_db = gain_db[0]
-echo "pm_vref_p10 = $&pm"
-echo "fc_vref_p10_khz = $&fck"
-echo "dcgain_vref_p10_db = $&dc_db"
-if pm < pm_min
-  let pm_min = pm
-end
-destroy all
-
-* vref at -10n
-alter IIN dc = -10n
-alter VPV acmag = 1
-alter IPV acmag = 0
-ac dec 20 10 10meg
-set run1 = $curplot
-alter VPV acmag = 0
-alter IPV acmag = 1
-ac dec 20 10 10meg
-alter IPV acmag = 0
-let v1 = {$run1}.v(vsense)
-let i1 = {$run1}.vpv#branch
-let loopgain = -1/(1 - 1/(2*(i1*v(vsense) - v1*vpv#branch) + v1 + vpv#branch))
-let gain_db = db(loopgain)
-let phase_deg = 180/pi*cph(loopgain)
-meas ac fc_hz when gain_db=0 fall=1
-meas ac phase_c find phase_deg when gain_db=0 fall=1
-let pm = 180 + phase_c
-let fck = fc_hz / 1e3
-let dc_db = gain_db[0]
-echo "pm_vref_m10 = $&pm"
-echo "fc_vref_m10_khz = $&fck"
-echo "dcgain_vref_m10_db = $&dc_db"
-if pm < pm_min
-  let pm_min = pm
-end
-destroy all
-
-* vref at 17.3n
-alter IIN dc = 17.3n
-alter VPV acmag = 1
-alter IPV acmag = 0
-ac dec 20 10 10meg
-set run1 = $curplot
-alter VPV acmag = 0
-alter IPV acmag = 1
-ac dec 20 10 10meg
-alter IPV acmag = 0
-let v1 = {$run1}.v(vsense)
-let i1 = {$run1}.vpv#branch
-let loopgain = -1/(1 - 1/(2*(i1*v(vsense) - v1*vpv#branch) + v1 + vpv#branch))
-let gain_db = db(loopgain)
-let phase_deg = 180/pi*cph(loopgain)
-meas ac fc_hz when gain_db=0 fall=1
-meas ac phase_c find phase_deg when gain_db=0 fall=1
-let pm = 180 + phase_c
-let fck = fc_hz / 1e3
-let dc_db = gain_db[0]
-echo "pm_vref_p17 = $&pm"
-echo "fc_vref_p17_khz = $&fck"
-echo "dcgain_vref_p17_db = $&dc_db"
-if pm < pm_min
-  let pm_min = pm
-end
-destroy all
-
-* vref at -17.3n
-alter IIN dc = -17.3n
-alter VPV acmag = 1
-alter IPV acmag = 0
-ac dec 20 10 10meg
-set run1 = $curplot
-alter VPV acmag = 0
-alter IPV acmag = 1
-ac dec 20 10 10meg
-alter IPV acmag = 0
-let v1 = {$run1}.v(vsense)
-let i1 = {$run1}.vpv#branch
-let loopgain = -1/(1 - 1/(2*(i1*v(vsense) - v1*vpv#branch) + v1 + vpv#branch))
-let gain_db = db(loopgain)
-let phase_deg = 180/pi*cph(loopgain)
-meas ac fc_hz when gain_db=0 fall=1
-meas ac phase_c find phase_deg when gain_db=0 fall=1
-let pm = 180 + phase_c
-let fck = fc_hz / 1e3
-let dc_db = gain_db[0]
-echo "pm_vref_m17 = $&pm"
-echo "fc_vref_m17_khz = $&fck"
-echo "dcgain_vref_m17_db = $&dc_db"
-if pm < pm_min
-  let pm_min = pm
-end
-destroy all
 
 echo "pm_deg = $&pm_min"
 .endc
