@@ -52,24 +52,28 @@ option noinit
 * T = -1/(1 - 1/(2(I1 V2 - V1 I2) + V1 + I2)). The points are +-1, +-3,
 * +-10 and +-17.3 nA, named p1 to m17.
 let pm_min = 1000
-foreach loop rect vref
-  if $loop eq rect
+foreach block 1 2
+  if $block = 1
+    set loop = rect
     set vprobe = vpr
     set iprobe = ipr
     set node = rsense
   else
+    set loop = vref
     set vprobe = vpv
     set iprobe = ipv
     set node = vsense
   end
-  foreach side p m
+  foreach sign 1 -1
+    if $sign = 1
+      set side = p
+    else
+      set side = m
+    end
     foreach mag 1 3 10 17
-      let level = $mag * 1e-9
+      let level = $sign * $mag * 1e-9
       if $mag = 17
-        let level = 17.3e-9
-      end
-      if $side eq m
-        let level = -level
+        let level = $sign * 17.3e-9
       end
       alter IIN dc = $&level
       alter $vprobe acmag = 1

@@ -111,11 +111,11 @@ XDN   SK    SK    VSS   VSS  sky130_fd_pr__nfet_01v8 W=28   L=2   ad=8.12 as=8.1
 XNF   NF    SK    VSS   VSS  sky130_fd_pr__nfet_01v8 W=28   L=2   ad=8.12 as=8.12 pd=56.58 ps=56.58       $ positive half copy
 XNFC  DPL   VGN   NF    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ twin of XMK at the same current, so NF tracks SK at every level
 XDP   DPS   DPL   VDD   VDD  sky130_fd_pr__pfet_01v8 W=64   L=2   ad=18.56 as=18.56 pd=128.6 ps=128.6     $ 128 um2, sigma 1.5% at gm/ID 28 /V (tt), VSG 0.82 V at 17.3 nA (ss_cold)
-XDPC  DPL   VCP   DPS   VDD  sky130_fd_pr__pfet_01v8 W=4    L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ diode through its cascode, same drain as the copies
+XDPC  DPL   VCP   DPS   VDD  sky130_fd_pr__pfet_01v8 W=16   L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58       $ diode through its cascode, same drain as the copies, 0.1 V on XDP at 17.3 nA (ss_cold)
 XPA1  PA1   DPL   VDD   VDD  sky130_fd_pr__pfet_01v8 W=64   L=2   ad=18.56 as=18.56 pd=128.6 ps=128.6     $ abs(Iin) to ABS1
-XPA1C ABS1  VCP   PA1   VDD  sky130_fd_pr__pfet_01v8 W=4    L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ cascode
+XPA1C ABS1  VCP   PA1   VDD  sky130_fd_pr__pfet_01v8 W=16   L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58       $ cascode
 XPA2  PA2   DPL   VDD   VDD  sky130_fd_pr__pfet_01v8 W=64   L=2   ad=18.56 as=18.56 pd=128.6 ps=128.6     $ abs(Iin) to ABS2
-XPA2C ABS2  VCP   PA2   VDD  sky130_fd_pr__pfet_01v8 W=4    L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ cascode
+XPA2C ABS2  VCP   PA2   VDD  sky130_fd_pr__pfet_01v8 W=16   L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58       $ cascode
 
 * bias line bypass
 XCB   VSS   IB    VSS   VSS  sky130_fd_pr__nfet_01v8 W=10   L=10  ad=2.9 as=2.9 pd=20.58 ps=20.58         $ NMOS bias line to VSS

@@ -104,7 +104,7 @@ XCS   VRS   VSS   sky130_fd_pr__cap_mim_m3_1 W=27 L=27 $ 1.5 pF
 * same output stage.
 XDN   SK    SK    VSS   VSS  sky130_fd_pr__nfet_01v8 W=28   L=2   ad=8.12 as=8.12 pd=56.58 ps=56.58       $ same size as the rectifier's matched diode, for the same SK pole
 XDP   DPS   DPL   VDD   VDD  sky130_fd_pr__pfet_01v8 W=64   L=2   ad=18.56 as=18.56 pd=128.6 ps=128.6     $ same size as the rectifier's matched diode
-XDPC  DPL   VCP   DPS   VDD  sky130_fd_pr__pfet_01v8 W=4    L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ diode through its cascode, as in the rectifier
+XDPC  DPL   VCP   DPS   VDD  sky130_fd_pr__pfet_01v8 W=16   L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58       $ diode through its cascode, as in the rectifier
 
 * bias line bypass
 XCB   VSS   IB    VSS   VSS  sky130_fd_pr__nfet_01v8 W=10   L=10  ad=2.9 as=2.9 pd=20.58 ps=20.58         $ NMOS bias line to VSS

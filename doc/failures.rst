@@ -131,3 +131,144 @@ the kit scales only its mismatch with mult. The ripple row did not catch it:
 the pin ripple rose only from 0.54% to 2.1% at tt, because the trim mirror's
 large gate line adds a second pole of about 2 ms after the filter. The planted
 fault stays as a listed miss until a row sees the filter's own time constant.
+
+9 Rectifier and VREF loops rebuilt
+==================================
+
+The rectifier and the VREF buffer were rebuilt around a small output pair.
+The loop drives only a sink (XMK) and a source follower from IIN (XMS).
+Their currents, the two halves of Iin by KCL, pass into matched diodes that
+sit outside the loop: XDN (56 um2) takes the positive half, and its copy
+folds into XDP (128 um2), which also takes the negative half, so XDP carries
+abs(Iin) and its two cascoded copies feed the squarer. A pfet pair into
+two-diode nfet stacks gives a flat gain of 1.7 ahead of the push and pull
+cells, and a small transconductor on the pair's reference input holds the
+trip point with a zero near 1.5 kHz. The VREF buffer is the same circuit
+without the copies. Port lists are unchanged. Figures below are from
+``signoff sim`` runs on the schematic; the block benches use
+``benches/review.toml``.
+
+9.1 Before and after
+--------------------
+
+The following table compares the first circuit with the rebuilt loops.
+
+==========================================  ===============  ===============  ==============================================
+Figure                                      First circuit    Rebuilt          Command
+==========================================  ===============  ===============  ==============================================
+Source share at DC, 1 / 10 nA               0.021 / 0.011%   0.019 / 0.006%   ``review.toml input_node --corner tt``
+Source share, 1 nA sine / square            -0.53 / 3.55%    -2.92 / -0.15%   same
+Source share, 10 nA sine / square           0.66 / 2.92%     -0.95 / 0.04%    same
+Worst share difference, 1 kHz against DC    3.53%            2.94%            same
+Worst share change, 1 to 10 nA at 1 kHz     1.19%            1.97%            same
+Peak V(IIN) - V(VREF), 10 nA square         230 mV           176 mV           same
+Half-period mean, 10 nA square              +163 / -166 mV   +57 / -57 mV     same
+Worst share difference at ss_cold           4.11%            2.43%            ``input_node --corner ss_cold``
+abs(Iin) excess, +-0.3 nA                   +14.1 / +10.6 pA +1.4 / +0.8 pA   ``review.toml rectifier_dc --corner tt``
+abs(Iin) excess, +-1 nA                     +11.3 / +9.2 pA  +2.4 / +1.0 pA   same
+abs(Iin) excess, +-10 nA                    +10.5 / +8.7 pA  +25 / +14 pA    same
+Reversal, 1 nA square (worse edge)          60.5 us          126.5 us         ``review.toml rectifier_step --corner tt``
+Parked charge, 1 / 10 nA square             37 / 197 fC      25 / 96 fC       same
+Phase margin, tt / ss_cold / ff_hot         58.8 / 51.2 / -  50.3 / 46.8 / 48.6 deg  ``oloid_rms.toml stability --corner C``
+Supply current of both loops, zero input    39.2 nA          29.7 nA          ``input_node --corner tt``
+Supply current of both loops, 10 nA sine    94.1 nA          78.1 nA          same
+Converter power, tt                         0.379 uW         0.353 uW         ``oloid_rms.toml power --corner tt``
+rms_square_10n after trim, tt / ss_cold     -3.70 / -4.46%   -1.37 / -1.37%   ``oloid_rms.toml accuracy --corner C -j 2``
+==========================================  ===============  ===============  ==============================================
+
+The accuracy command gave, after the rebuild, sine +0.46 / +0.41%, triangle
++0.89 / +0.53% and square -2.25 / -1.37% at 1 / 10 nA at tt, and sine
++1.71 / +0.59%, triangle +2.07 / +0.65% and square -1.64 / -1.37% at
+ss_cold. A run at ff_hot before the last cascode change gave square_10n
+-0.17%. The function row reads +0.91% at tt.
+
+9.2 Level floor of abs(Iin)
+---------------------------
+
+The first circuit's DC bench, with the rectifier alone into two nfet diodes,
+showed ABS1 above abs(Iin) by 9 to 14 pA at every point from 0.3 to 10 nA
+and both signs, while the force port lost at most 1.1 pA to the source. The
+floor is therefore in the rectifier, and it reads high. It is the class-AB
+control's minimum current in the off output device: the floating pair holds
+the off line near its quiescent level (about 5 pA) instead of letting it
+fall, and both halves' copies count that current. At 1 nA this is +1.1%,
+at 10 nA +0.1%, which the 1 nA trim turns into most of the 2% level error.
+
+The rebuilt loops set the line quiescent current near 1 pA with longer
+replica bias chains (25 pA and 75 pA), and the fold copy's cascode is a twin
+of XMK at the same current, so its drain follows XDN at every level (a
+fixed cascode left the copy 1.8% high at 1 nA and 1.8% low at 10 nA,
+because XDN's drain moves with its own VGS). The excess is now 1 to 2.4 pA
+at 1 nA. The 1 nA and 10 nA sine errors after trim differ by 0.05% at tt
+and 1.1% at ss_cold.
+
+9.3 Attempts on the source's share
+----------------------------------
+
+With flat gain alone, the share cannot be equal at DC and 1 kHz for a
+square. Each edge swings V(IIN) - V(VREF) from +dV to -dV, and the charge
+that the source's 0.5 pF and the wiring take then arrives after the
+current has reversed. The sum over a period is about 4 C dV / (I T), so
+0.2% needs dV of about 1 mV at 1 nA, a loop transconductance of 1 uS and a
+crossover near 250 kHz on 0.6 pF, where the lines at 1 nA have poles near
+40 kHz.
+
+==========================================================  ==========  =============  =============  ==========
+Attempt                                                     DC 1 nA     1 nA sine/sq   10 nA sine/sq  Worst PM
+==========================================================  ==========  =============  =============  ==========
+Flat gain, lines a quarter of the output                    0.70%       oscillates     oscillates     -71 deg
+Flat gain, small line devices, 0.6 nA cells                 1.84%       2.45 / 3.83%   0.82 / 1.36%   14 deg
+Flat gain, final sizes                                      2.52%       3.44 / 5.92%   1.15 / 2.06%   5 deg
+Integrator zero near 4 kHz                                  0.013%      -1.93 / -1.59% -0.87 / -0.71% 17 deg
+Integrator zero near 1.5 kHz, final sizes                   0.019%      -2.92 / -0.15% -0.95 / 0.04%  47 deg
+==========================================================  ==========  =============  =============  ==========
+
+All rows are ``signoff sim benches/review.toml input_node --corner tt``
+and ``signoff sim signoff/oloid_rms.toml stability --corner tt`` (worst
+margin over the corners run at the time). The integrator removes the DC
+share and most of the square's edge loss. The negative share of the 1 nA
+sine is the crossover: near each zero crossing both lines sit near their
+1 pA quiescent current, so the output stays near zero for about 35 us while
+Iin reaches -350 pA and V(IIN) - V(VREF) falls by 12 mV. The loop then
+overshoots (-875 pA against -523 pA) while the integrator unwinds, and both
+output devices count the overshoot. A transient at tt that saved Iin, the
+force current and both VI nodes showed it. Raising the line quiescent
+current twofold did not move the figure or the reversal. Because the
+squarer squares abs(Iin), the error reaches the output much reduced
+(rms_sine_1n +0.46% at tt, +1.71% at ss_cold).
+
+9.4 Stability
+-------------
+
+The margin was derived again from loop gain runs that broke the loop at
+SENSE and printed the phase of X - XR, the cell follower sources, the line
+nodes and SK. The limits were, in order of discovery: the line pole at
+1 nA (about 40 kHz with 30 fF), the amplifier's X pole once the integrator
+offsets the pair at 17 nA, the follower loop inside the push and pull
+cells at 17 nA, and at ff_hot a lag doublet at VRS, the level that the
+source line's diode is referred to. The fixes were small line devices
+with the nfet line at about twice the output current, a 15 nA amplifier
+tail, L=2 follower sinks, XMS at half the source line's density and a
+1.5 pF capacitor on VRS. Bridging the cell followers with 18 fF MIM
+capacitors lowered the margin to 25 deg and was removed.
+
+9.5 Missed targets
+------------------
+
+The following targets of the rebuild are missed.
+
+=============================================  ==========  ==========================
+Target                                         Limit       Best figure
+=============================================  ==========  ==========================
+Share difference, DC against 1 kHz             0.2%        2.94% (1 nA sine, tt)
+Share change, 1 to 10 nA                       0.3%        1.97% at 1 kHz, 0.012% at DC
+Reversal at a 1 nA square edge                 5 us        126.5 us (rising edge)
+Parked charge at a 1 nA edge                   1 fC        25 fC
+Amplifier flat gain                            about 3     1.7
+Matched line capacitance                       0.25 pF     about 0.75 pF on the XDP line
+=============================================  ==========  ==========================
+
+The reversal is set by the integrator, which has to carry the trip point
+from the sourcing to the sinking state. XDP and its two copies are sized
+for sigma 1.45% (tt) and put about 0.25 pF each on their line. Smaller
+units would meet the capacitance but not the matching.
