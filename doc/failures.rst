@@ -169,14 +169,17 @@ abs(Iin) excess, +-1 nA                     +11.3 / +9.2 pA  +2.4 / +1.0 pA   sa
 abs(Iin) excess, +-10 nA                    +10.5 / +8.7 pA  +25 / +14 pA    same
 Reversal, 1 nA square (worse edge)          60.5 us          126.5 us         ``review.toml rectifier_step --corner tt``
 Parked charge, 1 / 10 nA square             37 / 197 fC      25 / 96 fC       same
-Phase margin, tt / ss_cold / ff_hot         58.8 / 51.2 / -  50.3 / 46.8 / 48.6 deg  ``oloid_rms.toml stability --corner C``
+Phase margin, tt / ss_cold / ff_hot         58.8 / 51.2 / -  50.3 / 46.8 / 48.6  ``oloid_rms.toml stability --corner C``
 Supply current of both loops, zero input    39.2 nA          29.7 nA          ``input_node --corner tt``
 Supply current of both loops, 10 nA sine    94.1 nA          78.1 nA          same
-Converter power, tt                         0.379 uW         0.353 uW         ``oloid_rms.toml power --corner tt``
+Converter power, tt                         0.379 uW (a)     0.353 uW         ``oloid_rms.toml power --corner tt``
 rms_square_10n after trim, tt / ss_cold     -3.70 / -4.46%   -1.37 / -1.37%   ``oloid_rms.toml accuracy --corner C -j 2``
 ==========================================  ===============  ===============  ==============================================
 
-The accuracy command gave, after the rebuild, sine +0.46 / +0.41%, triangle
+Phase margins are in degrees. The first circuit's ss_cold margin, power and
+accuracy figures are those of the README's sign-off run (a), its ff_hot
+margin was not rerun here, and all other figures were measured here. The
+accuracy command gave, after the rebuild, sine +0.46 / +0.41%, triangle
 +0.89 / +0.53% and square -2.25 / -1.37% at 1 / 10 nA at tt, and sine
 +1.71 / +0.59%, triangle +2.07 / +0.65% and square -1.64 / -1.37% at
 ss_cold. A run at ff_hot before the last cascode change gave square_10n
@@ -232,8 +235,9 @@ sine is the crossover: near each zero crossing both lines sit near their
 Iin reaches -350 pA and V(IIN) - V(VREF) falls by 12 mV. The loop then
 overshoots (-875 pA against -523 pA) while the integrator unwinds, and both
 output devices count the overshoot. A transient at tt that saved Iin, the
-force current and both VI nodes showed it. Raising the line quiescent
-current twofold did not move the figure or the reversal. Because the
+force current and both VI nodes showed it. Halving the replica bias
+chains, which raises the line quiescent current, moved neither this figure
+nor the reversal. Because the
 squarer squares abs(Iin), the error reaches the output much reduced
 (rms_sine_1n +0.46% at tt, +1.71% at ss_cold).
 
@@ -270,5 +274,6 @@ Matched line capacitance                       0.25 pF     about 0.75 pF on the 
 
 The reversal is set by the integrator, which has to carry the trip point
 from the sourcing to the sinking state. XDP and its two copies are sized
-for sigma 1.45% (tt) and put about 0.25 pF each on their line. Smaller
+for sigma 1.45% (tt) and put about 0.25 pF each on their line, an estimate
+scaled from 0.28 pF measured by AC on one W=72 L=2 unit at 1 nA. Smaller
 units would meet the capacitance but not the matching.
