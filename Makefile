@@ -7,7 +7,7 @@ STAMP   := build/.setup
 SHELL   := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: setup sim gmid layout test review clean
+.PHONY: setup sim gmid layout test review mismatch supply-blocks crossings clean
 
 # ---------------------------------------------------------------------------
 # Pinned Python packages
@@ -38,6 +38,7 @@ layout: setup
 # ---------------------------------------------------------------------------
 test: setup layout
 	$(PYTHON) -m pytest -q tests
+	signoff run signoff/core.toml
 	signoff run $(CONFIG)
 	cat signoff/pending
 
@@ -53,6 +54,30 @@ review: setup
 	done
 	signoff sim benches/review.toml headroom --corner ss_cold | tee build/review/headroom.txt
 	signoff sim benches/review_gmin.toml function --corner tt | tee build/review/function_gmin.txt
+
+# ---------------------------------------------------------------------------
+# Longer records, outside CI
+# ---------------------------------------------------------------------------
+# Each block's share of sigma(G) from threshold sensitivities, the squarer
+# current shift with the ripple on one block's supply at a time, and each
+# block's shortest bench at the crossings of the ranges.
+CROSSING_BENCHES := rectifier_dc input_node squarer lpf bias trim
+CROSSING_CORNERS := ss_cold,ff_hot_low,ss_cold_passive_low,ff_hot_passive_high
+
+mismatch: setup
+	mkdir -p build/review
+	signoff sim benches/review.toml mismatch --corner ss_cold -j 4 | tee build/review/mismatch.txt
+
+supply-blocks: setup
+	mkdir -p build/review
+	signoff sim benches/review.toml supply_blocks --corner tt | tee build/review/supply_blocks.txt
+
+crossings: setup
+	mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do \
+	  signoff sim benches/crossings.toml $$bench --corner $(CROSSING_CORNERS) \
+	    --out build/signoff/crossings.$$bench | tee build/crossings/$$bench.txt || exit 1; \
+	done
 
 clean:
 	rm -rf build spec
