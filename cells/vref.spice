@@ -91,7 +91,7 @@ XMK   FORCE VGN   SK    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=4    ad=0.1218 as=
 XPD   VGP   VGP   VDD   VDD  sky130_fd_pr__pfet_01v8 W=1    L=2   ad=0.29 as=0.29 pd=2.58 ps=2.58         $ pfet line diode
 XPO   GS    VGP   VDD   VDD  sky130_fd_pr__pfet_01v8 W=1    L=2   ad=0.29 as=0.29 pd=2.58 ps=2.58         $ 1:1 copy into the source line
 XSD   GS    GS    VRS   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ source line diode, referred to VRS near the IIN level
-XMS   DPL   GS    FORCE VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=4   ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ source follower from IIN, half of XSD so the source line runs faster than the loop
+XMS   VDD   GS    FORCE VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=4   ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ source follower from IIN, half of XSD so the source line runs faster than the loop
 XM0S  VRS   VRS   VSS   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=8   ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ VRS at the VR level
 * The source line current moves VRS. Its capacitor holds VRS from well below
 * the crossover, so that the lag of that move stays out of the loop.
@@ -100,11 +100,11 @@ XCS   VRS   VSS   sky130_fd_pr__cap_mim_m3_1 W=27 L=27 $ 1.5 pF
 * ---------------------------------------------------------------------------
 * Output diodes
 * ---------------------------------------------------------------------------
-* The rectifier's diodes without their copies, so that both loops see the
-* same output stage.
+* The sink's diode equals the rectifier's, so that both loops see the same
+* SK pole. The follower's drain goes straight to VDD: a diode there carries
+* no current while VREF sinks and leaves a node that only leakage defines,
+* on which the operating point of the extracted core failed to converge.
 XDN   SK    SK    VSS   VSS  sky130_fd_pr__nfet_01v8 W=28   L=2   ad=8.12 as=8.12 pd=56.58 ps=56.58       $ same size as the rectifier's matched diode, for the same SK pole
-XDP   DPS   DPL   VDD   VDD  sky130_fd_pr__pfet_01v8 W=64   L=2   ad=18.56 as=18.56 pd=128.6 ps=128.6     $ same size as the rectifier's matched diode
-XDPC  DPL   VCP   DPS   VDD  sky130_fd_pr__pfet_01v8 W=16   L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58       $ diode through its cascode, as in the rectifier
 
 * bias line bypass
 XCB   VSS   IB    VSS   VSS  sky130_fd_pr__nfet_01v8 W=10   L=10  ad=2.9 as=2.9 pd=20.58 ps=20.58         $ NMOS bias line to VSS
