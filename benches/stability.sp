@@ -1,45 +1,60 @@
-rectifier and VREF buffer loop stability, Tian double injection
+rectifier and VREF buffer loop stability on the core, Tian double injection
 * ---------------------------------------------------------------------------
 * stability.sp   phase margin of the rectifier and VREF loops
 * ---------------------------------------------------------------------------
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../cells/rectifier.spice
-.include ../cells/vref.spice
+.include ../cells/core.spice
 .include ../cells/bias.spice
-.option abstol=1e-15 gmin=1e-15
+.include ../cells/cavg.spice
 
-* supply, reference and the real splitter
+* ---------------------------------------------------------------------------
+* Supply, reference and trim code 32
+* ---------------------------------------------------------------------------
 VDD   vdd 0 {vdd}
 IBIAS vdd ibias 5n
 RBIAS vdd ibias 100G
-XBIAS vdd 0 ibias ibr ibv ibsq iblpf vcn vcp hold ibtrim bias
-XDTR ibtrim ibtrim 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+VT5 t5 0 {vdd}
+VT4 t4 0 0
+VT3 t3 0 0
+VT2 t2 0 0
+VT1 t1 0 0
+VT0 t0 0 0
 
-* squarer and filter bias inputs
-XDSQ ibsq ibsq 0 0 sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDLP iblpf iblpf 0 0 sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* input source returned to VREF, plus wiring
+* ---------------------------------------------------------------------------
+* Input source returned to VREF
+* ---------------------------------------------------------------------------
 IIN  vref iin 0
 RIN  vref iin 1G
 CIN  vref iin 0.5p
-CWI  iin 0 0.1p
-CWV  vref 0 0.1p
 
-* Loop breaks. The force side carries the source and wiring; each probe is
-* a series voltage source from sense to force and a current source into
+* Loop breaks. The force side carries the source and the wiring; each probe
+* is a series voltage source from sense to force and a current source into
 * the sense side. With both probes at zero the loops are closed at DC.
 VPR  rsense iin  dc 0 ac 0
 IPR  0 rsense    dc 0 ac 0
 VPV  vsense vref dc 0 ac 0
 IPV  0 vsense    dc 0 ac 0
 
-XREC vdd 0 rsense iin abs1 abs2 ibr vcn vcp rectifier
-XREF vdd 0 vsense vref ibv vcn vcp vref
+* ---------------------------------------------------------------------------
+* Converter as in the top, with the loop-break ports apart
+* ---------------------------------------------------------------------------
+XCORE vdd 0 rsense iin vsense vref isq isq cap iout t5 t4 t3 t2 t1 t0
++     ibrect ibvref ibsq iblpf vcn vcp hold ibtrim core
+XBIAS vdd 0 ibias ibrect ibvref ibsq iblpf vcn vcp hold ibtrim bias
+XCAVG cap 0 cavg
+VOUT  iout 0 0.6
 
-* squarer input diodes
-XDA1 abs1 abs1 0 0 sky130_fd_pr__nfet_01v8 W=14 L=4 ad=4.06 as=4.06 pd=28.58 ps=28.58
-XDA2 abs2 abs2 0 0 sky130_fd_pr__nfet_01v8 W=14 L=4 ad=4.06 as=4.06 pd=28.58 ps=28.58
+CWIIN   iin    0 100f
+CWVREF  vref   0 100f
+CWCAP   cap    0 30f
+CWIOUT  iout   0 50f
+CWBR    ibrect 0 20f
+CWBV    ibvref 0 20f
+CWBS    ibsq   0 20f
+CWBL    iblpf  0 20f
+CWVCN   vcn    0 40f
+CWVCP   vcp    0 40f
+CWHOLD  hold   0 20f
+CWBT    ibtrim 0 20f
 
 .control
 set num_threads=1
