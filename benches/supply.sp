@@ -4,9 +4,12 @@
 * ---------------------------------------------------------------------------
 * Supply with ripple, reference and trim code 32
 * ---------------------------------------------------------------------------
-* The operating point takes the DC value; the transient then steps between
-* VDD - 25 mV and VDD + 25 mV with 1 ns edges.
-VDD   vdd 0 dc {vdd} pulse({vdd - 0.025} {vdd + 0.025} 0 1n 1n 499n 1u)
+* The transient steps between VDD - 25 mV and VDD + 25 mV with 1 ns edges.
+* It starts from VDD itself, because the transient's operating point takes a
+* source's value at time zero. A square that started at VDD - 25 mV put the
+* integrator 1.24 V off zero at ss_cold through its 1 TOhm leak, and referred
+* the shift to that lower supply.
+VDD   vdd 0 dc {vdd} pwl(0 {vdd} 1n {vdd + 0.025} 500n {vdd + 0.025} 501n {vdd - 0.025} 1000n {vdd - 0.025} 1001n {vdd + 0.025}) r=1n
 IBIAS vdd ibias 5n
 RBIAS vdd ibias 100G
 VT5 t5 0 {vdd}

@@ -5,14 +5,18 @@
 * Supplies
 * ---------------------------------------------------------------------------
 * A block's ripple is switched on by its parameter, one block at a time.
+* Each ripple starts from VDD itself, because the transient's operating point
+* takes a source's value at time zero. A square that started at VDD - 25 mV
+* put the integrator 1.24 V off zero at ss_cold through its 1 TOhm leak, and
+* referred the shift to that lower supply.
 .param arect=0 avref=0 asq=0 alpf=0 aout=0 atrim=0 abias=0
-VRECT vrect 0 dc {vdd} pulse({vdd - 0.025 * arect} {vdd + 0.025 * arect} 0 1n 1n 499n 1u)
-VVREF vvref 0 dc {vdd} pulse({vdd - 0.025 * avref} {vdd + 0.025 * avref} 0 1n 1n 499n 1u)
-VSQ   vsq   0 dc {vdd} pulse({vdd - 0.025 * asq}   {vdd + 0.025 * asq}   0 1n 1n 499n 1u)
-VLPF  vlpf  0 dc {vdd} pulse({vdd - 0.025 * alpf}  {vdd + 0.025 * alpf}  0 1n 1n 499n 1u)
-VOM   vout  0 dc {vdd} pulse({vdd - 0.025 * aout}  {vdd + 0.025 * aout}  0 1n 1n 499n 1u)
-VTRIM vtrim 0 dc {vdd} pulse({vdd - 0.025 * atrim} {vdd + 0.025 * atrim} 0 1n 1n 499n 1u)
-VBIAS vbias 0 dc {vdd} pulse({vdd - 0.025 * abias} {vdd + 0.025 * abias} 0 1n 1n 499n 1u)
+VRECT vrect 0 dc {vdd} pwl(0 {vdd} 1n {vdd + 0.025 * arect} 500n {vdd + 0.025 * arect} 501n {vdd - 0.025 * arect} 1000n {vdd - 0.025 * arect} 1001n {vdd + 0.025 * arect}) r=1n
+VVREF vvref 0 dc {vdd} pwl(0 {vdd} 1n {vdd + 0.025 * avref} 500n {vdd + 0.025 * avref} 501n {vdd - 0.025 * avref} 1000n {vdd - 0.025 * avref} 1001n {vdd + 0.025 * avref}) r=1n
+VSQ vsq 0 dc {vdd} pwl(0 {vdd} 1n {vdd + 0.025 * asq} 500n {vdd + 0.025 * asq} 501n {vdd - 0.025 * asq} 1000n {vdd - 0.025 * asq} 1001n {vdd + 0.025 * asq}) r=1n
+VLPF vlpf 0 dc {vdd} pwl(0 {vdd} 1n {vdd + 0.025 * alpf} 500n {vdd + 0.025 * alpf} 501n {vdd - 0.025 * alpf} 1000n {vdd - 0.025 * alpf} 1001n {vdd + 0.025 * alpf}) r=1n
+VOM vout 0 dc {vdd} pwl(0 {vdd} 1n {vdd + 0.025 * aout} 500n {vdd + 0.025 * aout} 501n {vdd - 0.025 * aout} 1000n {vdd - 0.025 * aout} 1001n {vdd + 0.025 * aout}) r=1n
+VTRIM vtrim 0 dc {vdd} pwl(0 {vdd} 1n {vdd + 0.025 * atrim} 500n {vdd + 0.025 * atrim} 501n {vdd - 0.025 * atrim} 1000n {vdd - 0.025 * atrim} 1001n {vdd + 0.025 * atrim}) r=1n
+VBIAS vbias 0 dc {vdd} pwl(0 {vdd} 1n {vdd + 0.025 * abias} 500n {vdd + 0.025 * abias} 501n {vdd - 0.025 * abias} 1000n {vdd - 0.025 * abias} 1001n {vdd + 0.025 * abias}) r=1n
 
 * reference and trim code 32
 IBIAS vbias ibias 5n
