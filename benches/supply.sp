@@ -6,9 +6,8 @@
 * ---------------------------------------------------------------------------
 * The transient steps between VDD - 25 mV and VDD + 25 mV with 1 ns edges.
 * It starts from VDD itself, because the transient's operating point takes a
-* source's value at time zero. A square that started at VDD - 25 mV put the
-* integrator 1.24 V off zero at ss_cold through its 1 TOhm leak, and referred
-* the shift to that lower supply.
+* source's value at time zero, and the shift is referred to the DC output at
+* VDD.
 VDD   vdd 0 dc {vdd} pwl(0 {vdd} 1n {vdd + 0.025} 500n {vdd + 0.025} 501n {vdd - 0.025} 1000n {vdd - 0.025} 1001n {vdd + 0.025}) r=1n
 IBIAS vdd ibias 5n
 RBIAS vdd ibias 100G
@@ -54,11 +53,14 @@ CWBT    ibtrim 0 20f
 * spikes by the first-order steps that follow each breakpoint and read
 * -10% or +0.1% by the step limit alone. A capacitor charged by the probe
 * current, less its DC value, is integrated by the same rule as the node,
-* so the edge charge cancels over whole periods.
+* so the edge charge cancels over whole periods. The charge that the leak
+* resistor takes is integrated and added back, so the leak only has to keep
+* the operating point of qint near zero. With 1 TOhm, qint sat 1.24 V off
+* zero at ss_cold, and its 1.24 pA leak biased the shift by 0.12% of ISQ.
 FINT  0    qint VPROBE 1
 ISUB  qint 0    dc 0
 CINT  qint 0    1p
-RINT  qint 0    1T
+RINT  qint 0    1G
 
 .control
 set num_threads=1
@@ -71,7 +73,8 @@ alter isub dc = $isq_pos
 tran 2n 100u 0 10n
 meas tran q0_pos find v(qint) at=0
 meas tran q1_pos find v(qint) at=100u
-let shift_pos = 100 * (q1_pos - q0_pos) * 1p / 100u / $isq_pos
+meas tran leak_pos integ v(qint) from=0 to=100u
+let shift_pos = 100 * ((q1_pos - q0_pos) * 1p + leak_pos / 1G) / 100u / $isq_pos
 echo "shift_pos_pct = $&shift_pos"
 set shift_pos = "$&shift_pos"
 
@@ -84,7 +87,8 @@ alter isub dc = $isq_neg
 tran 2n 100u 0 10n
 meas tran q0_neg find v(qint) at=0
 meas tran q1_neg find v(qint) at=100u
-let shift_neg = 100 * (q1_neg - q0_neg) * 1p / 100u / $isq_neg
+meas tran leak_neg integ v(qint) from=0 to=100u
+let shift_neg = 100 * ((q1_neg - q0_neg) * 1p + leak_neg / 1G) / 100u / $isq_neg
 echo "shift_neg_pct = $&shift_neg"
 
 * the signed shift of larger magnitude

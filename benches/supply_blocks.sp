@@ -6,9 +6,7 @@
 * ---------------------------------------------------------------------------
 * A block's ripple is switched on by its parameter, one block at a time.
 * Each ripple starts from VDD itself, because the transient's operating point
-* takes a source's value at time zero. A square that started at VDD - 25 mV
-* put the integrator 1.24 V off zero at ss_cold through its 1 TOhm leak, and
-* referred the shift to that lower supply.
+* takes a source's value at time zero.
 .param arect=0 avref=0 asq=0 alpf=0 aout=0 atrim=0 abias=0
 VRECT vrect 0 dc {vdd} pwl(0 {vdd} 1n {vdd + 0.025 * arect} 500n {vdd + 0.025 * arect} 501n {vdd - 0.025 * arect} 1000n {vdd - 0.025 * arect} 1001n {vdd + 0.025 * arect}) r=1n
 VVREF vvref 0 dc {vdd} pwl(0 {vdd} 1n {vdd + 0.025 * avref} 500n {vdd + 0.025 * avref} 501n {vdd - 0.025 * avref} 1000n {vdd - 0.025 * avref} 1001n {vdd + 0.025 * avref}) r=1n
@@ -71,7 +69,7 @@ CWBT    ibtrim 0 20f
 FINT  0    qint VPROBE 1
 ISUB  qint 0    dc 0
 CINT  qint 0    1p
-RINT  qint 0    1T
+RINT  qint 0    1G
 
 .control
 set num_threads=1
@@ -87,7 +85,8 @@ foreach block rect vref sq lpf out trim bias
   tran 2n 100u 0 10n
   meas tran q0 find v(qint) at=0
   meas tran q1 find v(qint) at=100u
-  let shift = 100 * (q1 - q0) * 1p / 100u / $isq
+  meas tran leak integ v(qint) from=0 to=100u
+  let shift = 100 * ((q1 - q0) * 1p + leak / 1G) / 100u / $isq
   echo "shift_{$block}_pct = $&shift"
   alterparam a$block = 0
 end
