@@ -9,8 +9,8 @@ XPC TC  ISQ VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps
 
 * output device and copy
 * CAP holds V(GC), so IOUT = Is exp(V(CAP)/(n UT)).
-XMD KD  CAP VSS VSS sky130_fd_pr__nfet_01v8 W=28 L=8 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ IC 0.008 at 30 nA, 224 um2 for sigma 0.2% (nfet L=8 tt)
-XMC KC  CAP VSS VSS sky130_fd_pr__nfet_01v8 W=28 L=8 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ matches XMD
+XMD KD  CAP VSS VSS sky130_fd_pr__nfet_01v8 W=14 L=4 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ IC 0.008 at 30 nA, gm/ID 25 /V (nfet L=4 tt)
+XMC KC  CAP VSS VSS sky130_fd_pr__nfet_01v8 W=14 L=4 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ matches XMD
 XKO OUT VCN KD  VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, IC 0.007 at 30 nA (nfet L=1 tt)
 XKF FB  VCN KC  VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XKO
 XPF FB  FB  VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same unit as XPI
@@ -42,11 +42,11 @@ XS1 S1  N   VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2
 * The IY mirror is cascoded from VCP. The I0 sink sits straight on CAP,
 * because CAP (0.15 to 0.45 V) is below any source level that VCN gives a
 * cascode, and a cascode left in triode there stalls the operating point.
-XPY PY  TY  VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ IC 0.007 at the 0.9 nA peak of IY, 256 um2 for sigma 0.4% (pfet L=16 tt)
+XPY PY  TY  VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ IC 0.02 at I0 (pfet L=8 tt)
 XQY TY  VCP PY  VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, IC 0.005 at 5 nA (pfet L=1 tt)
-XPZ PZ  TY  VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 1:1 copy of IY into CAP
+XPZ PZ  TY  VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 copy of IY into CAP
 XQZ CAP VCP PZ  VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same unit as XQY
-XIZ CAP IB  VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ I0 sink, 64 um2 for sigma 0.4%, IC 0.006 (nfet L=16 tt)
+XIZ CAP IB  VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ I0 sink, IC 0.006 (nfet L=8 tt)
 
 * start-up clamp
 * HOLD stays at VDD until the splitter has started, so CAP starts from VSS
@@ -62,20 +62,20 @@ XCL2 CL  HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=
 * IOUT and decays onto it, and IFB never lags IOUT. The preset is kept small
 * so that the trim line has only a few nA to follow.
 XHO1 OUT  HOLD HO  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, off once HOLD falls
-XHO2 HO   IB   VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ ten I0 units by W/L, about 3 nA, short so that IB stays light
+XHO2 HO   IB   VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ ten I0 units, 3 nA
 XHF1 FB   HOLD HF  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, off once HOLD falls
-XHF2 HF   IB   VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ ten I0 units by W/L, about 3 nA, short so that IB stays light
+XHF2 HF   IB   VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ ten I0 units, 3 nA
 
 * bias mirror
-XI1 IB  IB  VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of the IB diode, drain near CAP like the I0 sink
-XI2 IB  IB  VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of the IB diode, unit of I0
+XI1 IB  IB  VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of the IB diode, drain near CAP like the I0 sink
+XI2 IB  IB  VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of the IB diode, unit of I0
 XKP PB  VCN NP  VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode, IC 0.01 at I0 (nfet L=2 tt)
-XIP NP  IB  VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ I0 for the pfet sources
-XIF N   IB  VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ I0 follower bias, kept small to hold the servo pole at N high
-XPB QB  PB  VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same unit as XPY
+XIP NP  IB  VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ I0 for the pfet sources
+XIF N   IB  VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ I0 follower bias
+XPB QB  PB  VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same unit as XPY
 XQB PB  VCP QB  VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same unit as XQY
-XPA QA  PB  VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ I0 into the loop
+XPA QA  PB  VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ I0 into the loop
 XQA TA  VCP QA  VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same unit as XQY
-XPK VK  PB  VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ I0 into the cascode gate diode
+XPK VK  PB  VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ I0 into the cascode gate diode
 
 .ends lpf

@@ -249,3 +249,190 @@ The rows after these changes are given in the following table.
 
 The gain spread grew and is not yet explained. The devices of the back end
 were not resized for matching.
+
+10 Back end: matching and trim level
+====================================
+
+The untrimmed gain spread was sigma 10.6% at tt and 10.8% at ss_cold (30
+samples). A table of each device's share (1 mV on each threshold, weighted by
+AVT/sqrt(WL)) put the filter at 3.6%, the output mirror at 2.2%, the squarer
+at 1.5% and the trim mirror at 1.1% of sigma(G) at tt. The largest shares were
+the filter's I0 mirrors (XPA, XPB, XPY, XPZ at 32 um2 and XIZ, XIP at 16 um2,
+about 1.1% each), the replica copy of the output mirror (1.3% a half) and the
+squarer's IFB pair (0.9% each). Figures below are from ``signoff sim
+signoff/oloid_rms.toml BENCH --corner tt -j 1 --schematic`` unless another
+command is named.
+
+10.1 Sizes kept
+---------------
+
+The devices that were enlarged and kept are given in the following table.
+Every one carries a DC or slow current. The filter keeps its old sizes
+(section 10.2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Devices
+     - Before
+     - After
+   * - Output mirror
+     - every half of XMD, XMF, XMR
+     - W=8 L=4
+     - W=16 L=4
+   * - Squarer
+     - XA, XB (IFB line)
+     - W=14 L=2
+     - W=40 L=5.6
+   * - Trim mirror
+     - MN0, MN1
+     - two of W=8 L=8
+     - ten of W=2.4 L=12
+
+The squarer's IA2 pair (XC, XD) was left at W=28 L=2, because its line
+carries the rectified waveform (note 2).
+
+10.2 Enlargements that failed
+-----------------------------
+
+The filter's input and FB mirrors (XPI, XPC, XPF, XPG at W=100 L=4) and its
+loop devices (XA to XD at W=56 L=4) gave a settle row with a peak over final
+of 24.6 (27.8 ms) with the old output mirror. From the zero-input state the
+FB and TB lines lag IOUT, so IY runs high and CAP overshoots, as in design
+review R6. They were returned to their old sizes.
+
+The output mirror at W=36 L=6 a half (seven times the gate) gave a peak over
+final of 1.54 with the old filter, and with the kept filter sizes the settle
+row missed (not within 1% at 60 ms, peak over final 5.8). The IN line then
+lags IOUT after zero input and IFB with it. At W=16 L=4 a half the settle
+row read 16.9 ms with a peak over final of 1.0025.
+
+The filter's IB line at W=8 L=16 a unit, with its presets at W=40 L=8, made
+start-up miss at 50.5 ms with a peak over final of 20. The line carries 3.2
+times its old gate on 0.625 nA, so the I0 sink is not up when HOLD falls and
+CAP overcharges. With the old IB line the row read 27.5 ms. The units are now
+W=4 L=16, and the presets are W=5 L=2, so that the line holds less gate than
+before (24.3 ms).
+
+With the follower bias XIF at W=4 L=16 the settle row broke into a limit
+cycle of +-3.7% at 47 ms whose mean stayed at the reference. XIF sits on the
+servo node N of note 1, and at W=2 L=8 the row read 18.0 ms with a peak over
+final of 1.0021. The cause was not isolated further.
+
+The filter sizes that were left (XPA, XPB, XPK, XPY and XPZ at W=16 L=16,
+XI1, XI2, XIZ and XIP at W=4 L=16, XMD and XMC at W=28 L=8) cut the filter's
+share from 3.6% to 2.5% and met the settle and start-up rows at tt, but the
+settle row missed at ff_hot (42.2 ms, peak over final 9.0, against 10.5 ms
+with the old filter and the other blocks new) and start-up missed at ss_cold
+(not within 1% at 60 ms, 1.035 nA at 40 to 50 ms against 1.016 nA). The old
+output mirror or the old trim mirror left the ff_hot figure at 42.2 ms, so
+the filter alone causes it. Which of its lines does was not isolated, and
+the filter was returned to its old sizes.
+
+10.3 Trim gain against level
+----------------------------
+
+With the line follower, g32 read 1.0122 at 1 nA and 1.0026 at 10 nA at tt
+(``signoff sim benches/review.toml trim --corner tt``). The diode's VSD is
+its VSG less the follower's VGS on a fixed tail, so it rises about 90 mV a
+decade, while the copies' VSD under the fixed VCP line falls by as much.
+
+The copies' cascodes now take their gate from a line vct that a pfet XMQ,
+at the copies' cascode density, hangs one VSG below the diode drain. XMQ
+takes IREP/10 from that drain through an nfet copy (XMN2 and its cascode
+XMNC2), so the diode has 115.5 units and carries 1.1 IREP. Every copy's
+drain then sits within 13 mV of the diode's at 1, 3 and 10 nA. The attempts
+are given in the following table, from a copy of the trim bench printing
+the gain at code 32 with IN at 1, 3 and 10 nA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Copy into XMQ
+     - g32 at 1 nA and 10 nA, tt
+     - Change
+   * - none (follower only)
+     - 1.0122, 1.0026
+     - 0.96%
+   * - XMN2 W=3.05 L=16 beside MN1 of W=8 L=8
+     - 1.0044, 0.9997
+     - 0.47%
+   * - as above, W=2.29 L=12 with a cascode
+     - 0.9965, 0.9939
+     - 0.26%
+   * - one unit of ten, MN0 and MN1 at W=2.4 L=12
+     - 1.0052, 1.0053
+     - 0.01%
+
+The first two copies changed their ratio to IREP by 0.4% and 0.25% between
+1 and 10 nA, being narrower and differently biased than MN1. With units of
+one size the change is 0.01% at tt and 0.03% at ss_cold (1.0051 and 1.0048),
+but 0.38% at ff_hot (1.0101 and 1.0063). That residue was not traced. The
+ratio of MN1 to MN0 moves by 0.5% there in the other direction, so it does
+not come from the nfet copy.
+
+10.4 Supply integrator
+----------------------
+
+The ripple of both supply benches was a square that started at VDD - 25 mV,
+and the transient's operating point takes a source's value at time zero. The
+integrator therefore started from the DC state at the lower supply while ISUB
+held the DC output at VDD, and the difference (1.24 V across the 1 TOhm leak
+at ss_cold) flowed through the leak for the whole record, 0.12% of ISQ. Both
+benches now start the ripple at VDD, and the charge that the leak takes is
+integrated and added back. The leak is 1 GOhm, because with 1 TOhm and the
+new start the operating point of the transient at ss_cold did not converge
+(gmin and source stepping failed). qint now starts within 5 uV of zero at tt
+and ss_cold, and the leak term is 0.02% of ISQ.
+
+10.5 Results
+------------
+
+The figures after these changes are given in the following table, each from
+one run at one corner on the schematic. The gain and mismatch figures marked
+with the filter were taken while the filter still had its enlarged I0
+mirrors, before it was returned to its old sizes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - sigma(G), tt, 30 samples
+     - 10.6%
+     - 9.71% (with the filter)
+   * - sigma(G), ss_cold, 30 samples
+     - 10.8%, 8 outside
+     - 9.97%, 4 outside (with the filter)
+   * - share of the output mirror, squarer, trim mirror (tt)
+     - 2.2%, 1.5%, 1.1%
+     - 1.68%, 0.99%, 0.75%
+   * - share of the filter (tt)
+     - 3.6%
+     - 2.5% with the filter, old sizes kept
+   * - change of g32 from 1 to 10 nA, tt, ss_cold, ff_hot
+     - 0.96% at tt
+     - 0.01%, 0.03%, 0.38%
+   * - trim line pole at 1 nA, peaking at 10 nA, tt
+     - not measured, 7.6 dB
+     - 861 Hz, 7.7 dB
+   * - output mirror gate line, tt
+     - 0.36 pF
+     - 0.71 pF
+   * - supply_ripple, tt, ss_cold
+     - +0.46%, +0.86%
+     - +0.33%, +1.00% (with the filter)
+   * - startup, tt, ss_cold, ff_hot
+     - 27.3, 29.7, 25.6 ms
+     - 25.3, 28.1 ms, 20.2 ms (with the filter)
+   * - settling, tt, ff_hot
+     - 26.1, 19.8 ms
+     - 21.2, 10.5 ms
+   * - power, tt
+     - 0.403 uW
+     - 0.405 uW
+
+The mismatch table is ``signoff sim benches/review.toml mismatch --corner tt
+-j 4``, the trim figures ``signoff sim benches/review.toml trim --corner tt``.
