@@ -402,7 +402,7 @@ mirrors, before it was returned to its old sizes.
      - After
    * - sigma(G), tt, 30 samples
      - 10.6%
-     - 9.71% (with the filter)
+     - 9.71% (with the filter), 10.4% as committed, 4 outside
    * - sigma(G), ss_cold, 30 samples
      - 10.8%, 8 outside
      - 9.97%, 4 outside (with the filter)
