@@ -16,8 +16,13 @@ IBS   vdd ibsq   1.25n
 RBS   vdd ibsq   100G
 IBL   vdd iblpf  0.625n
 RBL   vdd iblpf  100G
+IBT   vdd ibtrim 2.5n
+RBT   vdd ibtrim 100G
 VCN   vcn 0 0.65
 VCP   vcp 0 {vdd-0.88}
+
+* start-up hold released
+VHOLD hold 0 0
 
 * code 32
 VT5   t5 0 {vdd}
@@ -34,7 +39,7 @@ CSRC  iin vref 0.5p
 
 * the top joins the loop-break pairs
 XDUT  vdd 0 iin iin vref vref isq isq cap iout t5 t4 t3 t2 t1 t0
-+     ibrect ibvref ibsq iblpf vcn vcp core
++     ibrect ibvref ibsq iblpf vcn vcp hold ibtrim core
 XCAVG cap 0 cavg
 VOUT  iout 0 0.6
 
