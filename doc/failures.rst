@@ -582,3 +582,67 @@ mirrors, before it was returned to its old sizes.
 
 The mismatch table is ``signoff sim benches/review.toml mismatch --corner tt
 -j 4``, the trim figures ``signoff sim benches/review.toml trim --corner tt``.
+
+12 Operating point of the extracted core
+========================================
+
+The drawn core passes DRC and LVS (``signoff run signoff/core.toml``), and
+the core's own DC row converges on its extraction at all three corners with
+bench bias sources. The whole converter with the extracted core and the
+schematic splitter does not. At tt the function bench converges at +1 nA
+and fails at -1 nA, +10 nA and -10 nA (dynamic and true gmin stepping and
+source stepping all fail, source stepping stalls near VDD = 0.3 V). The
+schematic converges at the same four points with gmin from 1e-12 to 1e-16,
+and its output moves by 0.002% from 1e-15 to 1e-16.
+
+The following single-deck runs at tt isolated the cause. Each is the
+function deck with its control section cut down to operating points at
++1, -1, +10 and -10 nA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change to the extracted netlist
+     - Result
+   * - none
+     - +1 nA only
+   * - parasitic capacitors removed
+     - +1 nA only
+   * - junction areas and perimeters removed (two dummies carried 824 and
+       237 um2 of lumped rail diffusion)
+     - +-1 nA, not +-10 nA
+   * - dummies removed as well
+     - +-1 nA, not +-10 nA
+   * - parallel fingers merged back into one device of each width sum
+     - all four, in any device order
+   * - the schematic with every device split as the layout splits it
+     - +-1 nA, not +-10 nA
+   * - the same with only the filter split (two units of each W=28 and
+       W=16 device for the common-centroid order)
+     - fails at -10 nA
+   * - options gminfactor 1.5 to 3, itl1 500, pivtol, pivrel, klu,
+       rshunt 1e15 and 1e16, gmin 1e-14, abstol 1e-14
+     - partial, no setting converged at all four points
+   * - optran with a 200 ms transient from a 1 ms supply ramp
+     - converges, but reads 0.36 nA at -1 nA: not a settled state
+
+The extracted devices equal the schematic's after parallel merging (243
+groups compared, no difference), so the layout draws the right circuit. The
+circuit's operating point is fragile at gmin 1e-15: a split that moves a
+unit's model parameters slightly within its width bin is enough to lose
+it, and so is one mismatch draw. At ss_cold sample 15 of the gain row the
+schematic itself converges at +1 nA only with gmin 1e-12 (0.902 nA), and
+at -1 nA at every gmin. In that sample the rectifier's pfet replica line
+VBP sits 0.135 V above VSS, so its nfet sink stack runs in triode.
+
+One leakage-defined node was removed on the way: the VREF buffer's output
+follower drained into a copy of the rectifier's matched pfet diode, which
+carries no current while VREF sinks. The follower now drains to VDD. The
+function figure at tt did not move (1.0158 nA at -1 nA before and after),
+and the extraction still failed.
+
+Not fixed. The models configuration judges the core from its schematic
+until the operating point converges on the extraction, and the pending list
+holds that item. The next step is the rectifier's replica stacks, whose
+pA-level branches set the class-AB quiescent current and lose headroom at
+ss_cold.
