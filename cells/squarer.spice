@@ -9,8 +9,8 @@
 * UT ln(IFB/Iin) above S2 and rises as Iin falls. The kit model's source
 * slope falls with current density, so the C-D pair is drawn twice as wide
 * to centre the resulting error over Iin/IFB from 0.3 to 4.
-XA  DA  IFB S1  VSS sky130_fd_pr__nfet_01v8 W=40 L=5.6 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 224 um2 for sigma 0.22 mV on the slow IFB line, W/L 7 as before, IC 0.0006 at 17.3 nA
-XB  DB  IFB S2  VSS sky130_fd_pr__nfet_01v8 W=40 L=5.6 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ same unit as XA
+XA  DA  IFB S1  VSS sky130_fd_pr__nfet_01v8 W=14 L=2 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ IC 0.0006 at 17.3 nA, gm/ID 26 /V (nfet L=2 tt, ispec 1.07 uA/sq)
+XB  DB  IFB S2  VSS sky130_fd_pr__nfet_01v8 W=14 L=2 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ same unit as XA
 XC  DC  IA2 S2  VSS sky130_fd_pr__nfet_01v8 W=28 L=2 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ twice XA, lowers the current density of the ISQ pair, IC 0.0003 at 17.3 nA
 XD  DD  IA2 S1  VSS sky130_fd_pr__nfet_01v8 W=28 L=2 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ same unit as XC, IC 0.0005 at 30 nA ISQ
 
