@@ -63,19 +63,30 @@ Two commands serve a fresh machine, and both install the pinned Python
 packages first:
 
     make sim     # the whole converter at tt with a 1 nA-RMS 1 kHz sine, prints IOUT and its error
-    make test    # pytest, then signoff run on signoff/oloid_rms.toml, then the pending list
+    make test    # layout, pytest, signoff run on signoff/core.toml and signoff/oloid_rms.toml, then the pending list
 
-`make gmid` writes the gm/ID tables of both devices at tt, ss_cold and ff_hot to
-build/gmid/, and `make review` runs the block benches of the design review.
+The following targets serve design work and longer records outside CI.
+
+| Target | What it does |
+|---|---|
+| `make layout` | draws the core with layout/core.py into build/gds/core.gds |
+| `make gmid` | gm/ID tables of both devices at tt, ss_cold and ff_hot in build/gmid/ |
+| `make review` | block benches of the design review at tt, headroom at ss_cold |
+| `make mismatch` | each block's share of sigma(G) from 1 mV threshold sensitivities, at ss_cold |
+| `make supply-blocks` | the squarer current shift with the ripple on one block's supply at a time |
+| `make crossings` | each block's shortest bench at the crossings of the ranges |
 
 ## 3 Tools
 
 The project needs ngspice (45 is used here), Python 3.11 with the packages of
-requirements.txt, and `signoff`, the sign-off command installed on the machine.
-`signoff run` judges every row of the specification at every corner and closes
-with its verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that everything that failed stands in signoff/pending, which `make test`
-prints. `.ci/run` installs what it uses and calls `make test`.
+requirements.txt (gdstk 1.0.3 draws the layout; the tool notes name 1.0.2,
+and 1.0.3 is the version the Python registry serves), and `signoff`, the
+sign-off command installed on the machine, which runs Magic, KLayout and
+netgen on the drawn core. `signoff run` judges every row of the
+specification at every corner and closes with its verdict. Only a last line
+of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+failed stands in signoff/pending, which `make test` prints. `.ci/run`
+installs what it uses and calls `make test`.
 
 ## 4 Ports
 
@@ -94,11 +105,14 @@ in this order.
 
 ## 5 Repository
 
+The repository is laid out as the following table shows.
+
 | Folder | Contents |
 |---|---|
-| cells/ | one subcircuit a file, and the top oloid_rms.spice |
-| benches/ | ngspice decks of the rows and of the block benches |
-| oloid_rms/ | gm/ID sweeps, waveform measurements, production trim, accuracy and headroom commands |
-| signoff/ | the locked limits (a copy), the configuration and the pending list |
+| cells/ | one subcircuit a file, the core (core.spice) and the top (oloid_rms.spice) |
+| benches/ | ngspice decks of the rows and of the block benches, review and crossing configurations |
+| layout/ | gdstk script of the core; the GDS goes to build/ and is never committed |
+| oloid_rms/ | gm/ID sweeps, waveform measurements, production trim, accuracy, mismatch and headroom commands |
+| signoff/ | the locked limits (a copy), the configurations and the pending list |
 | tests/ | pytest; cases/ for inputs made here, faults/ for planted patches |
-| doc/ | design review table and design failure notes |
+| doc/ | design review table, design failure notes, the core picture (written by `python3 layout/core.py --png doc/core.png`) |
