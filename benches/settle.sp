@@ -1,6 +1,11 @@
 * oloid-rms settling: input steps from zero to 1 nA DC at 1 ms, code 32
 .include ../cells/oloid_rms.spice
 
+* Gear integration. With the trapezoidal rule the pin current rings by
+* +-13% from one 20 us step to the next once the trim follower's line has
+* settled, which no 1% band survives; the circuit itself is quiet there.
+.option method=gear
+
 VDD   vdd 0 {vdd}
 IBIAS vdd ibias 5n
 RBIAS vdd ibias 100G

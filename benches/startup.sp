@@ -1,6 +1,11 @@
 * oloid-rms start-up: supply ramps from 0 V in 1 ms with 1 nA DC in, code 32
 .include ../cells/oloid_rms.spice
 
+* Gear integration. With the trapezoidal rule the pin current rings by
+* +-13% from one 20 us step to the next once the trim follower's line has
+* settled, which no 1% band survives; the circuit itself is quiet there.
+.option method=gear
+
 VDD   vdd 0 dc {vdd} pwl(0 0 1m {vdd})
 IBIAS vdd ibias 5n
 RBIAS vdd ibias 100G

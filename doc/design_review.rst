@@ -156,3 +156,128 @@ Each is entered below with its status.
      - The accuracy command must trim fixed-seed mismatch samples at 27 C,
        remeasure the same draws at the corner with DC inputs and add the
        worst drift to each nominal error. It stands on the pending list.
+
+3 Findings on the first circuit and on the revised plan
+=======================================================
+
+The first whole circuit was reviewed by reading and by short isolating runs
+(R14 to R20), and the plan revised for those findings was reviewed again
+(R21 to R25). Each finding, what was done and the run that now covers it
+are listed in the following table. Figures are from the schematic unless the
+extracted core is named, and each names its run. "Whole sign-off run" is the
+``.ci/run`` quoted in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run, figure
+   * - R14
+     - IIN is no virtual ground at 1 kHz: the class-AB cells need 73 mV at
+       10 nA and a 1 ms integrator removes it, so 1 to 3.2% of a 10 nA
+       square flows in the source.
+     - blocks rms_square_10n
+     - Loops rebuilt around a small output pair with matched diodes outside
+       the loop, a flat gain of 1.7 and a trip-point integrator with its
+       zero near 1.5 kHz (failure note 10).
+     - ``input_node`` bench (``signoff sim benches/review.toml input_node``,
+       tt): half-period mean of V(IIN) - V(VREF) at a 10 nA square 57 mV
+       (165 mV before); the source's share differs by 2.94% between DC and
+       1 kHz against 0.2%, open and listed. rms_square_10n after trim:
+       README table.
+   * - R15
+     - The squarer current shifts -10.5% under supply ripple.
+     - blocks supply_ripple
+     - The shift was a measurement artefact: the mean over computed points
+       counted the 1 ns edge spikes unevenly. The supply bench now reads a
+       charge integrator (failure note 9.1, 11.4).
+     - ``supply`` row: README table. Step-limit study at tt: -10.47% with a
+       10 ns limit and +0.097% with 1 ns by the old mean, +0.114% and
+       +0.088% by the integrator. One-block ripple run: ``make
+       supply-blocks`` (not run in this revision).
+   * - R16
+     - Start-up overshoots from charge put on CAP during the ramp.
+     - blocks startup
+     - HOLD from the splitter clamps CAP to VSS until the bias has settled,
+       and presets the output and feedback lines (failure note 9.2).
+     - ``startup`` row: README table. At ff 1.62 V 70 C the hold line
+       never crosses 0.9 V in the bias bench (``make crossings``), open and
+       listed.
+   * - R17
+     - The trim mirror's 19,300 um2 gate line puts a 2 ms pole after the
+       filter.
+     - costs start-up and the cavg fault
+     - An nfet follower on a 10 nA tail drives the line; the copies'
+       cascodes follow the diode drain so that the gain does not move with
+       level (failure notes 9.3 and 11.3).
+     - ``trim`` bench at tt: pole 861 Hz at 1 nA, DNL at the MSB 0.033 LSB
+       (nominal devices), g32 1.0052 at 1 nA and 1.0053 at 10 nA; 0.38%
+       apart at ff_hot, open. The cavg_mult fault: faults check of the whole
+       sign-off run.
+   * - R18
+     - sigma(G) is 8.3 to 9.0%, three times the plan.
+     - blocks gain_untrimmed
+     - A table of each block's share from threshold sensitivities (``make
+       mismatch``), then the rectifier's copies moved to 56 and 128 um2
+       diodes outside the loop, the trim mirror's input stack and the output
+       mirror enlarged.
+     - Table at tt before the changes: rectifier 6.8%, filter 3.6%, output
+       mirror 2.2%, squarer 1.5%, trim 1.1%, total 8.2%. ``gain`` at
+       ss_cold, 30 samples, schematic: 29 samples from -11.0% to +12.8%,
+       sample 15 without an operating point at gmin 1e-15 (failure note 12).
+   * - R19
+     - The after-trim errors at 1 and 10 nA differ by 2% (a 15 to 20 pA
+       floor in abs(Iin)).
+     - costs margin on every after-trim row
+     - The floor was the class-AB minimum current counted by both halves'
+       copies; the rebuilt loop holds it near 1 pA (failure note 10.2).
+     - ``rectifier_dc`` at tt: excess over abs(Iin) +2.4 pA at 1 nA and
+       +25 pA at 10 nA. The accuracy command prints level_sine_pct (README
+       table).
+   * - R20
+     - The stability bench loaded the rectifier with two diodes and repeated
+       one block 16 times.
+     - minor
+     - The bench now opens both loops at the core's split ports with the
+       splitter, the capacitor and the real load, in one loop.
+     - ``stability`` row: README table.
+   * - R21
+     - Gain, matching and margin cannot all hold while the matched copies
+       sit on the loop's lines.
+     - blocks stability or gain_untrimmed
+     - As R14. The flat gain alone left a 1 nA square's share 3.8 to 5.9%
+       against 1.8 to 2.5% at DC, so a fast integrator was kept (failure
+       note 10.3).
+     - ``input_node`` and ``stability`` as above.
+   * - R22
+     - A cascode on the squarer's output does not fit at ss_cold.
+     - blocks supply_ripple
+     - No cascode was needed, see R15.
+     - ``supply`` row.
+   * - R23
+     - The trim line takes about 40 ms to pull down with DNL-sized units.
+     - blocks startup
+     - Follower, as R17.
+     - ``startup`` row.
+   * - R24
+     - The accuracy budget summed to 3% and its drift line covered 2.7
+       sigma.
+     - costs margin
+     - The accuracy command trims ten fixed-seed mismatch samples at 27 C
+       and 1.8 V by DC, remeasures the same draws at the corner, and widens
+       every after-trim figure by the worst drift beyond the nominal part's.
+     - accuracy rows, drift_excess_pct (README table); at ff_hot before the
+       rebuild the excess was 1.68% (``signoff sim signoff/oloid_rms.toml
+       accuracy --corner ff_hot``).
+   * - R25
+     - A route beside IIN is no fault to plant, and the core's analog
+       configuration needs its own corners.
+     - configuration error
+     - Planted fault riser_via_left_out (the via2 loop skips the first row);
+       signoff/core.toml writes its three corners.
+     - ``signoff run signoff/core.toml``: LVS catches the fault (143 nets
+       against 126); DRC and LVS pass on the clean core.

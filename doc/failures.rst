@@ -646,3 +646,68 @@ until the operating point converges on the extraction, and the pending list
 holds that item. The next step is the rectifier's replica stacks, whose
 pA-level branches set the class-AB quiescent current and lose headroom at
 ss_cold.
+
+13 Integration of the rebuilt blocks
+====================================
+
+13.1 Function row after the squarer's IFB pair grew
+---------------------------------------------------
+
+With the squarer's IFB pair enlarged to W=40 L=5.6 for matching, the
+function row read +3.03% at tt, +3.42% at ss_cold and +3.40% at ff_hot
+(``signoff run signoff/oloid_rms.toml`` on main before the change back,
+schematic), against +0.90% with the pair at W=14 L=2 (``signoff sim
+signoff/oloid_rms.toml function --corner tt --schematic``). The pair's source
+is the servoed node S1, whose pole the larger device slows, so the squarer
+lags the rectified sine while the DC points stay right. Fix: the pair went
+back to W=14 L=2. The squarer's share of sigma(G) returns to about 1.5%.
+
+13.2 Untrimmed gain
+-------------------
+
+Three changes were made against the gain row (limit +-15% on every one of
+30 samples at each corner), each recorded with its figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Before
+     - After
+     - Run
+   * - back end enlarged for matching (failure note 11.1), filter kept
+     - sigma 10.6% at tt, 6 outside
+     - sigma 10.4% at tt, 4 outside
+     - ``signoff sim signoff/oloid_rms.toml gain --corner tt --samples 30
+       --schematic``
+   * - rectifier and VREF rebuilt with 56 and 128 um2 matched diodes
+       (failure note 10), merged with the back end
+     - as above
+     - ss_cold: 29 samples from -11.0% to +12.8%, sample 15 without an
+       operating point
+     - ``signoff sim signoff/oloid_rms.toml gain --corner ss_cold --samples
+       30 --schematic``
+   * - squarer IFB pair back to W=14 L=2 (13.1)
+     - as above
+     - 89 of 90 samples from -10.9% to +12.3% over the three corners,
+       one without an operating point
+     - first clean-clone ``.ci/run`` of this revision
+
+The spread is now inside the limit. The row stays open because one
+sample's operating point does not converge at gmin 1e-15, which failure
+note 12 analyses.
+
+13.3 Pin current ringing in the settle and start-up records
+-----------------------------------------------------------
+
+The first clean-clone run of this revision read settling 60 ms (never
+settled) at tt and 33.9 ms with a peak of 57 times the final output at
+ff_hot. The saved output at tt alternates between 0.874 and 1.126 of the
+reference at every 20 us step to the end of the record, while its mean stays
+at 1.0. The same deck with Gear integration (``.option method=gear``,
+single ngspice run of the deck from that run folder) settles at 19.3 ms with
+no alternation, so the alternation is trapezoidal ringing on the stiff trim
+follower line, not an oscillation of the circuit. Fix: the settle and
+start-up decks integrate with Gear. Settling then reads 18.3 ms at tt and
+21.4 ms at ff_hot (``signoff sim signoff/oloid_rms.toml settle --corner
+tt,ff_hot``).

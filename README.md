@@ -26,36 +26,50 @@ current to subtract.
 
 ## 1 Results
 
+The core (rectifier, VREF buffer, squarer/divider, filter transistors,
+output and trim mirrors) is drawn by layout/core.py. It measures 340.7 um by
+688.2 um (233,410 um2 by the sign-off's count) and passes Magic DRC, the
+kit's KLayout deck and netgen LVS in `signoff run signoff/core.toml`, whose
+verdict was SIGNOFF PASS, with its own DC gain row met on the extraction at
+all three corners (+0.02 to +2.14%). The planted layout fault (a via loop
+that skips the first row) is caught by LVS.
+
+![core layout](doc/core.png)
+
+The rows of the specification are judged on the core's schematic, because
+the operating point of the whole converter does not yet converge with the
+extracted core at every input level (design failure note 12, pending).
 The following table gives the worst figure of each row over the three
 corners (tt at 1.8 V and 27 C, ss_cold at 1.62 V and 0 C, ff_hot at 1.98 V
-and 70 C). Every figure comes from the transistor schematic with estimated wire
-loads, in the `signoff run` that `.ci/run` made on a clean clone of this
-tree, whose verdict was SIGNOFF OPEN. Rows taken after trim use the code that
-the production trim picks at 27 C and 1.8 V.
+and 70 C), from the first clean-clone `.ci/run` of this revision, except the
+settling figures, which come from `signoff sim signoff/oloid_rms.toml settle`
+after the settle and start-up decks moved to Gear integration. Rows after
+trim use the code that the production trim picks at 27 C and 1.8 V, widened
+by the worst drift of ten trimmed mismatch samples.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Function, 1 nA-RMS sine against the +-1 nA DC output | +-3% | +0.74% | tt | met, schematic |
-| RMS error after trim, 1 nA sine | +-3% | +1.16% | tt | met, schematic |
-| RMS error after trim, 10 nA sine | +-3% | -1.59% | ss_cold | met, schematic |
-| RMS error after trim, 1 nA triangle | +-3% | +1.42% | tt | met, schematic |
-| RMS error after trim, 10 nA triangle | +-3% | -1.44% | ss_cold | met, schematic |
-| RMS error after trim, 1 nA square | +-3% | -2.69% | ss_cold | met, schematic |
-| RMS error after trim, 10 nA square | +-3% | -4.46% | ss_cold | missed, schematic |
-| Untrimmed gain, 30 mismatch samples a corner | +-15% | +25.4% | ss_cold | missed, schematic |
-| Output ripple, 1 nA sine | < 2.5% | 1.07% | ff_hot | met, schematic |
-| Squarer current shift under supply ripple | +-2% | -11.1% | ss_cold | missed, schematic |
-| Settling from zero to 1 nA | < 40 ms | 26.1 ms | tt | met, schematic |
-| Start-up from a 1 ms supply ramp | < 40 ms | 53.3 ms | tt | missed, schematic |
-| Supply power, 10 nA sine | < 0.5 uW | 0.379 uW | tt | met, schematic |
-| Phase margin of both loops, +-1 to +-17.3 nA | > 45 deg | 51.2 deg | ss_cold | met, schematic |
+| Function, 1 nA-RMS sine against the +-1 nA DC output | +-3% | +1.36% | ss_cold | met, schematic |
+| RMS error after trim, 1 nA sine | +-3% | +2.67% | ff_hot | met, schematic |
+| RMS error after trim, 10 nA sine | +-3% | +2.96% | ff_hot | met, schematic |
+| RMS error after trim, 1 nA triangle | +-3% | +3.48% | ff_hot | missed, schematic |
+| RMS error after trim, 10 nA triangle | +-3% | +3.44% | ff_hot | missed, schematic |
+| RMS error after trim, 1 nA square | +-3% | -2.72% | ss_cold | met, schematic |
+| RMS error after trim, 10 nA square | +-3% | -2.28% | ss_cold | met, schematic |
+| Untrimmed gain, 30 mismatch samples a corner | +-15% | -10.9 to +12.3% | all | open, one sample without an operating point |
+| Output ripple, 1 nA sine | < 2.5% | 0.44% | ss_cold | met, schematic |
+| Squarer current shift under supply ripple | +-2% | -0.38% | ff_hot | met, schematic |
+| Settling from zero to 1 nA | < 40 ms | 21.4 ms | ff_hot | open, no operating point at ss_cold |
+| Start-up from a 1 ms supply ramp | < 40 ms | 28.4 ms | ss_cold | met at tt and ss_cold, schematic |
+| Supply power, 10 nA sine | < 0.5 uW | 0.378 uW | tt | met, schematic |
+| Phase margin of both loops, +-1 to +-17.3 nA | > 45 deg | 47.0 deg | ss_cold | met, schematic |
 | Model rows (crest factor 1 to 4, agreement) | +-3%, +-2% | | | model not written |
-| Stretch: 300 pA sine after trim | +-5% | +5.16% | ff_hot | missed, schematic |
+| Stretch: 300 pA sine after trim | +-5% | -8.51% | ff_hot | missed, schematic |
 
-Every unmet row and every part not built yet (the drawn core, the Verilog-A
-model, the datasheet) stands in signoff/pending with its figure. The whole
-`.ci/run` took 585 s of wall time on this machine (8 cores), most of it in the
-sign-off run.
+The trimmed mismatch drift adds 0.61% at ss_cold and 1.02% at ff_hot to
+every after-trim figure. Every unmet row and every part not built yet (the
+converter on the extracted core, the Verilog-A model, the datasheet) stands
+in signoff/pending with its figure.
 
 ## 2 Use
 
