@@ -711,3 +711,16 @@ follower line, not an oscillation of the circuit. Fix: the settle and
 start-up decks integrate with Gear. Settling then reads 18.3 ms at tt and
 21.4 ms at ff_hot (``signoff sim signoff/oloid_rms.toml settle --corner
 tt,ff_hot``).
+
+13.4 Start-up record at ff_hot does not finish
+----------------------------------------------
+
+In the first clean-clone run the start-up deck at ff_hot had not finished
+after the bench's 30 minutes, while tt and ss_cold settled in 26.0 and
+28.4 ms of simulated time. A run of the same deck with Gear integration
+(``signoff sim signoff/oloid_rms.toml startup --corner ff_hot``) also ran
+for more than 30 minutes without finishing. The earlier back-end runs gave
+20.2 to 25.6 ms at ff_hot, before the squarer's IFB pair went back to
+W=14 L=2 and before the VREF follower drained to VDD. The cause is not
+isolated; the trim follower's loop, which peaks by 7 to 9 dB at 10 nA at
+the fast corners, is the first suspect. Not fixed, listed.

@@ -60,14 +60,19 @@ by the worst drift of ten trimmed mismatch samples.
 | Output ripple, 1 nA sine | < 2.5% | 0.44% | ss_cold | met, schematic |
 | Squarer current shift under supply ripple | +-2% | -0.38% | ff_hot | met, schematic |
 | Settling from zero to 1 nA | < 40 ms | 21.4 ms | ff_hot | open, no operating point at ss_cold |
-| Start-up from a 1 ms supply ramp | < 40 ms | 28.4 ms | ss_cold | met at tt and ss_cold, schematic |
+| Start-up from a 1 ms supply ramp | < 40 ms | 28.4 ms | ss_cold | open, the ff_hot run does not finish in 30 minutes |
 | Supply power, 10 nA sine | < 0.5 uW | 0.378 uW | tt | met, schematic |
 | Phase margin of both loops, +-1 to +-17.3 nA | > 45 deg | 47.0 deg | ss_cold | met, schematic |
 | Model rows (crest factor 1 to 4, agreement) | +-3%, +-2% | | | model not written |
 | Stretch: 300 pA sine after trim | +-5% | -8.51% | ff_hot | missed, schematic |
 
 The trimmed mismatch drift adds 0.61% at ss_cold and 1.02% at ff_hot to
-every after-trim figure. Every unmet row and every part not built yet (the
+every after-trim figure. Both planted circuit faults are caught in that run:
+bypassed_signal_line moves the function row to -6.5% at tt, and cavg_mult
+(one 5 pF MIM unit for the capacitor) the ripple row to 361% at tt. The
+start-up record at ff_hot waits out the bench's 30-minute limit, so the whole
+`.ci/run` takes close to an hour of wall time on this machine's 8 cores,
+against the 30 minutes the plan aims at. Every unmet row and every part not built yet (the
 converter on the extracted core, the Verilog-A model, the datasheet) stands
 in signoff/pending with its figure.
 
