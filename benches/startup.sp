@@ -1,9 +1,9 @@
 * oloid-rms start-up: supply ramps from 0 V in 1 ms with 1 nA DC in, code 32
 .include ../cells/oloid_rms.spice
 
-* Gear integration. With the trapezoidal rule the pin current rings by
-* +-13% from one 20 us step to the next once the trim follower's line has
-* settled, which no 1% band survives; the circuit itself is quiet there.
+* Gear integration, as in the settle deck, whose pin current rang by +-13%
+* from one 20 us step to the next under the trapezoidal rule on the same
+* 20 us steps.
 .option method=gear
 
 VDD   vdd 0 dc {vdd} pwl(0 0 1m {vdd})
