@@ -7,7 +7,10 @@
 .option method=gear
 
 VDD   vdd 0 dc {vdd} pwl(0 0 1m {vdd})
-IBIAS vdd ibias 5n
+* The reference current comes up with the supply. A full 5 nA into the
+* bias input at VDD = 0 lifts it above the rail, and the transient then
+* crawls in ns steps through the first microseconds at ff_hot.
+IBIAS vdd ibias dc 5n pwl(0 0 1m 5n)
 RBIAS vdd ibias 100G
 VT5 t5 0 dc {vdd} pwl(0 0 1m {vdd})
 VT4 t4 0 0

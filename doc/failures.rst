@@ -721,6 +721,20 @@ after the bench's 30 minutes, while tt and ss_cold settled in 26.0 and
 (``signoff sim signoff/oloid_rms.toml startup --corner ff_hot``) also ran
 for more than 30 minutes without finishing. The earlier back-end runs gave
 20.2 to 25.6 ms at ff_hot, before the squarer's IFB pair went back to
-W=14 L=2 and before the VREF follower drained to VDD. The cause is not
-isolated; the trim follower's loop, which peaks by 7 to 9 dB at 10 nA at
-the fast corners, is the first suspect. Not fixed, listed.
+W=14 L=2 and before the VREF follower drained to VDD.
+
+Cause. The bench's 5 nA reference source delivered its full current from
+time 0, while the supply started at 0 V. It lifted the bias input above the
+dead rail, and under ngspice's ``ngbehavior=hsa`` (which signoff sets for
+the kit) the transient then took steps of about 3 ns: a hand run of the
+ff_hot deck with signoff's ``.spiceinit`` reached only 7.8 us of simulated
+time in 3 minutes. The same deck with the reference source ramped with the
+supply (``pwl(0 0 1m 5n)``) and nothing else changed ran its first 2 ms in
+under 40 seconds. Ramping the output load's 0.6 V with the supply instead
+did not help. The trim follower was not the cause.
+
+Fix. The start-up deck ramps the reference current with the supply, as the
+MCU's reference comes up with it. Start-up then reads 24.3 ms at ff_hot,
+26.2 ms at tt and 28.5 ms at ss_cold, each record finishing in about a
+minute (``signoff sim signoff/oloid_rms.toml startup --corner ff_hot``,
+``--corner tt`` and ``--corner ss_cold``, schematic).
