@@ -16,7 +16,11 @@ VT2 t2 0 0
 VT1 t1 0 0
 VT0 t0 0 0
 
-IDC  vref iin dc 1n pwl(0 0 1m 0 1.001m 1n)
+* The record starts at 1 nA and drops the input to zero for 50 ms, about
+* 4.5 filter time constants, before the step. The zero-input state is
+* reached by the circuit itself, because its operating point does not
+* converge at ss_cold with gmin 1e-15 (failure note 14).
+IDC  vref iin dc 1n pwl(0 1n 1u 0 50m 0 50.001m 1n)
 RSRC iin vref 1G
 CSRC iin vref 0.5p
 
@@ -32,8 +36,8 @@ op
 let reference = i(vout)
 echo "reference $&reference" > reference.txt
 
-* from the zero-input state
-tran 20u 61m 0 20u
+* zero input, then the step at 50 ms
+tran 20u 111m 0 20u
 wrdata output.txt i(vout)
 .endc
 .end

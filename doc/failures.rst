@@ -738,3 +738,70 @@ MCU's reference comes up with it. Start-up then reads 24.3 ms at ff_hot,
 26.2 ms at tt and 28.5 ms at ss_cold, each record finishing in about a
 minute (``signoff sim signoff/oloid_rms.toml startup --corner ff_hot``,
 ``--corner tt`` and ``--corner ss_cold``, schematic).
+
+14 Wiring capacitance of the drawn core
+======================================
+
+14.1 Loops on the extraction
+----------------------------
+
+The first drawn core ran every net that leaves a row as a met2 track to a
+riser column at the core's right edge. The rectifier's loop nodes carried
+450 to 850 um of met2 each, and the extraction gave 127 fF on X, 127 fF on
+XR, 177 fF on VGN, 164 fF on VGP and 143 fF on DA, against a few fF of
+device capacitance at these nodes. With that extraction the stability bench
+read phase margins from -38 deg to +31 deg at ff_hot, and the ripple bench
+(1 nA-RMS sine) read a mean output of 1.314 nA at tt and 1.752 nA at ff_hot
+against 1.018 nA without the wiring (``signoff sim build/ex_try.toml ripple
+--corner tt,ss_cold,ff_hot``, where build/ex_try.toml is the models
+configuration with the core's layout key).
+
+The cause was isolated by scaling every extracted wiring capacitor of the
+same tt ripple deck, run by hand with signoff's ``.spiceinit``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wiring capacitance
+     - Mean output at 1 nA-RMS
+     - Ripple, peak to peak
+   * - none
+     - 1.0181 nA
+     - 0.36%
+   * - 0.2 of extracted
+     - 1.0254 nA
+     - 0.29%
+   * - 0.5 of extracted
+     - 1.1586 nA
+     - 1.32%
+   * - as extracted
+     - 1.3144 nA
+     - 6.11%
+
+Fix. Nets that stay inside the core now rise on met3 beside their own pins
+instead of at the right edge, and the rectifier and VREF buffer place their
+loop devices first, so that both the nfet and the pfet row start with them.
+The loop nodes then carry 28 fF (X), 31 fF (XR), 59 fF (VGN), 32 fF (VGP)
+and 28 fF (DA). The core shrank to 327.2 x 656.7 um and still passes
+``signoff run signoff/core.toml``. The ripple bench on the new extraction
+reads 1.0206 nA with 0.36% ripple at ff_hot.
+
+14.2 Settling record without a zero-input operating point
+---------------------------------------------------------
+
+The settle deck started its transient from the operating point at zero
+input, which does not converge on the schematic at ss_cold (dynamic and
+true gmin stepping and source stepping fail at gmin 1e-15). The deck now
+starts at 1 nA, drops the input to zero for 50 ms (4.5 filter time
+constants, so the output falls to about 1% and the filter's squared state
+to 1e-4 of its final value) and steps to 1 nA at 50 ms. The zero-input
+state is then the one the circuit reaches by itself. Settling reads 23.4 ms
+at tt, 24.7 ms at ss_cold and 20.2 ms at ff_hot (``signoff sim
+signoff/oloid_rms.toml settle --corner tt``, ``ss_cold`` and ``ff_hot``,
+schematic), against 18.3 ms at tt from the zero-input operating point. At
+50 ms the output has fallen to 3.0% (tt), 3.5% (ss_cold) and 4.1%
+(ff_hot) of its final value. From there the rise takes about two filter
+time constants, as the filter's squared state predicts, while from the
+zero-input operating point at tt the squarer's large first currents (IFB
+near 1.6 pA) made the rise faster, so the new figure is the more
+conservative one.

@@ -358,6 +358,14 @@ class BlockPlan:
             raise SystemExit(f"matched devices {sets} mix kinds")
         self.groups[kinds.pop()].append(centroid_row(groups))
 
+    def ordered(self, names):
+        """Unmatched devices placed in the given order."""
+        for name in names:
+            device = self.devices.get(name)
+            if device is not None and name not in self.used:
+                self.used.add(name)
+                self.groups[self.kind_of(device)].append(element_of(device, self.nets))
+
     def stems(self, pattern):
         """Parallel units named STEM_N, one set for each stem."""
         sets = {}
@@ -428,6 +436,18 @@ AMPLIFIER_MATCHES = [
 
 
 def rectifier_block(plan):
+    # loop devices first, so that both rows start with them and the
+    # high-impedance nodes stay short
+    plan.matched(["XA1", "XA2"], units=2)
+    plan.matched(["XC1", "XC2"], units=2)
+    plan.matched(["XA3", "XC3"], units=2)
+    plan.ordered(["XLA", "XLB", "XLRA", "XLRB", "XAN", "XND", "XMK", "XMS", "XNFC", "XM0", "XM0S"])
+    plan.matched(["XA4", "XA5"], units=2)
+    plan.ordered(["XM1", "XM1R", "XT", "XAP", "XPD", "XPO"])
+    plan.matched(["XPF", "XPB", "XPR"], units=1)
+    plan.matched(["XQA", "XQC"], units=2)
+    plan.matched(["XI1", "XI2"], units=2)
+    plan.matched(["XIL1", "XIL2"], units=2)
     for names in AMPLIFIER_MATCHES:
         plan.matched(names, units=2 if len(names) == 2 else 1)
     return plan.rows()
@@ -666,24 +686,56 @@ class CoreLayout:
 
     def route(self):
         ports = set(self.core.ports)
-        channels = {}
+        channels, pin_x = {}, {}
         for index, row in enumerate(self.rows):
             for _, x, _, net in self.pins(row):
                 channels.setdefault(net, set()).add(index)
+                pin_x.setdefault(net, []).append(x)
         self.risered = {net for net, rows in channels.items() if len(rows) > 1 or net in ports}
         self.riser_x0 = snap(self.width + 2.0)
 
-        # left-edge track assignment; risered nets run to the right edge
+        # local risers
+        # A net that stays inside the core rises beside its own pins, so the
+        # high-impedance loop nodes carry tens of um of met2, not a run to
+        # the right edge. Core ports keep their columns at the right edge.
+        self.local = {}
+        placed = []
+        mims = [(index, e.x - 1.5, e.x + e.width + 1.5)
+                for index, row in enumerate(self.rows) if row.kind == "mim"
+                for e in row.elements]
+        for net in sorted(self.risered - ports, key=lambda n: (-len(channels[n]), n)):
+            low_row, high_row = min(channels[net]), max(channels[net])
+            xs = sorted(pin_x[net])
+            ideal = xs[len(xs) // 2]
+            for step in range(4000):
+                x = snap(ideal + (step + 1) // 2 * RISER_PITCH * (1 if step % 2 else -1))
+                if x < 0.5 or x > self.width - 0.5:
+                    continue
+                if any(abs(x - px) < RISER_PITCH and pl <= high_row and low_row <= ph
+                       for px, pl, ph in placed):
+                    continue
+                if any(low_row < index <= high_row and left < x < right for index, left, right in mims):
+                    continue
+                break
+            else:
+                raise SystemExit(f"no riser column for {net}")
+            placed.append((x, low_row, high_row))
+            self.local[net] = x
+
+        # left-edge track assignment; port nets run to the right edge
         y = 0.0
         for row in self.rows:
             spans = {}
             for _, x, _, net in self.pins(row):
                 low, high = spans.get(net, (x, x))
                 spans[net] = (min(low, x), max(high, x))
+            for net, (low, high) in spans.items():
+                if net in self.local:
+                    spans[net] = (min(low, self.local[net]), max(high, self.local[net]))
             tracks = []
             row.tracks = {}
             for net, (low, high) in sorted(spans.items(), key=lambda item: item[1][0]):
-                end = math.inf if net in self.risered else high + 0.3
+                end = math.inf if net in self.risered and net not in self.local else high + 0.3
                 for number, last in enumerate(tracks):
                     if last + 0.6 < low - 0.3:
                         tracks[number] = end
@@ -708,6 +760,9 @@ class CoreLayout:
                     spans[net] = (min(low, ty), max(high, ty))
         columns, self.riser = [], {}
         for net, (low, high) in sorted(spans.items(), key=lambda item: item[1][0]):
+            if net in self.local:
+                self.riser[net] = (self.local[net], low, high)
+                continue
             for number, last in enumerate(columns):
                 if last + 1.5 < low:
                     columns[number] = high
@@ -777,7 +832,7 @@ class CoreLayout:
             square(cell, VIA1, x, ty, 0.15)
         for net, (number, low, high) in row.tracks.items():
             ty = self.track_y(row, number)
-            if net in self.risered:
+            if net in self.risered and net not in self.local:
                 high = self.riser[net][0] + 0.3
             rect(cell, MET2, low, ty - TRACK / 2, high, ty + TRACK / 2)
 

@@ -46,7 +46,7 @@ def settle_figures(folder, start):
 
 
 # step time of each bench's input or supply
-STARTS = {"settle": 1e-3, "startup": 0.0}
+STARTS = {"settle": 50e-3, "startup": 0.0}
 
 
 def main(argv=None):
