@@ -805,3 +805,57 @@ time constants, as the filter's squared state predicts, while from the
 zero-input operating point at tt the squarer's large first currents (IFB
 near 1.6 pA) made the rise faster, so the new figure is the more
 conservative one.
+
+14.3 Phase margin on the extraction
+-----------------------------------
+
+With the shorter routes the stability bench on the extraction reads, at
+ff_hot, 51.6, 49.0, 28.3 and 18.6 deg for the rectifier loop at +1, +3,
++10 and +17.3 nA and -1.0, -0.6, 16.1 and 52.7 deg at the negative
+levels, against 53.2 to 82.6 and 48.6 to 55.0 deg on the schematic
+(``signoff sim build/ex_try.toml stability --corner ff_hot``, and the same
+on signoff/oloid_rms.toml). The tt run lost its operating point at one
+level (failure note 12). The ripple bench's mean output stays right
+(1.0206 nA at ff_hot), so the loop does not oscillate at a 1 nA sine, but
+the margin row is missed on the extraction.
+
+Isolation. The same deck, cut to the rectifier loop at -1 and -10 nA and
+run by hand with one group of extracted wiring capacitors removed at a
+time, gives the following margins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wiring removed
+     - -1 nA
+     - -10 nA
+   * - none (as extracted)
+     - -1.0 deg at 28.9 kHz
+     - 16.1 deg at 58.5 kHz
+   * - X, XR and the load stack midpoints
+     - 10.7 deg
+     - 10.7 deg
+   * - VGN and VGP
+     - 14.7 deg
+     - 21.1 deg
+   * - push and pull cells (DA, DC, SA, SC, PA, T)
+     - 14.8 deg
+     - 28.9 deg
+   * - output side (GS, DPL, SK, NF, VRS, SKR, DPS)
+     - 12.3 deg
+     - 27.8 deg
+   * - trip-point integrator (VI, YI, TI, VR)
+     - -2.5 deg
+     - 15.5 deg
+   * - all of the core's wiring
+     - 52.4 deg at 62.3 kHz
+     - 48.4 deg at 146.9 kHz
+
+No single node holds the loss. Every loop node runs at 0.6 to 17 nA, so 30
+to 60 fF puts a pole between 50 and 300 kHz, next to the schematic's
+crossover of 50 to 170 kHz. The margin needs either about a third of the
+present wiring on every loop node or a crossover about three times lower.
+A lower crossover raises the source's share and the reversal time, which
+already miss, and faster push and pull cells cost current that the power
+row cannot give at ff_hot (0.447 uW of 0.45 uW allowed with the 10%
+reserve). Not fixed in this revision; listed under stability_extracted.
