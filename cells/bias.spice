@@ -125,19 +125,22 @@ XMVP_1 vp2 VCP vp1 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1
 XMVP_2 VCP VCP vp2 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58                 $ upper third of the L=60 diode
 
 * start-up detector
+* Keep S free of a latch. S compares a pg copy with an na copy. A pull-up
+* gated by K once made S bistable, and the converter's operating point then
+* failed to converge from the zero start.
 XMSD sd pg VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                      $ weak copy, charges S only once pg is near its level
 XMSDC S VCP sd VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                      $ holds the kick until VCP is down too
 XMSI_P K S VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                      $ long channel, leakage below 1 pA at ff_hot
 XMSI_N K S VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                      $ long channel, leakage below 1 pA at ff_hot
-XMSL S K VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                        $ latches S at VDD once K falls, so the detector stops
+XMSK S na VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58                         $ 29 pA at tt, well below the XMSD chain, so S rests 3 mV under VDD once pg is up
 XMSJ_P KB K VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                     $ full-swing gate for the pull-up kicks
 XMSJ_N KB K VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                     $ full-swing gate for the pull-up kicks
-XMSC VSS S VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=10 ad=1.74 as=1.74 pd=12.58 ps=12.58                          $ 0.5 pF on S sets the kick length
+XMSC S VDD sky130_fd_pr__cap_mim_m3_1 W=16 L=16                                                             $ 0.5 pF to VDD, so S follows the supply ramp and the kick stays quiet
 
 * filter hold
 * HOLD is high from the supply ramp until a weak copy of the settled bias
 * has charged D past the inverter threshold, about 1 ms later. The kick
-* latch above cannot serve, because it latches during the ramp itself.
+* detector above cannot serve, because S follows the ramp itself.
 XMHD hd pg VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ 0.31 nA unit, charges D once pg is at its level
 XMHDC D VCP hd VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                   $ waits for VCP as well
 XMHC D VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16                                                            $ 0.5 pF on D sets the delay, a MIM so that D stays down during the ramp
