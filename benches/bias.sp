@@ -109,7 +109,7 @@ echo "na_couple = $&na_couple"
 save i(vmrect) i(vmvref) i(vmsq) i(vmlpf) v(hold) i(vmtrim) v(vdd) v(xdut.s) v(xdut.k) v(vcn) v(vcp) v(xdut.pg)
 save @m.xdut.xmk1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xmk2.msky130_fd_pr__nfet_01v8[id]
 save @m.xdut.xmk3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xmk4.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xmsd.msky130_fd_pr__pfet_01v8[id] @m.xdut.xmsi_p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xmsj_p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xmsl.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xmsd.msky130_fd_pr__pfet_01v8[id] @m.xdut.xmsi_p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xmsj_p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xmsk.msky130_fd_pr__nfet_01v8[id]
 tran 1u 3m uic
 let n = length(time) - 1
 let fr = i(vmrect)[n]
@@ -122,7 +122,7 @@ let tbad = vecmax(time * (bad gt 0))
 let start_us = tbad * 1e6
 let ik = abs(@m.xdut.xmk1.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xmk2.msky130_fd_pr__nfet_01v8[id])
 let ik = ik + abs(@m.xdut.xmk3.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xmk4.msky130_fd_pr__pfet_01v8[id])
-let ik = ik + abs(@m.xdut.xmsd.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xmsi_p.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xmsj_p.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xmsl.msky130_fd_pr__pfet_01v8[id])
+let ik = ik + abs(@m.xdut.xmsd.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xmsi_p.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xmsj_p.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xmsk.msky130_fd_pr__nfet_01v8[id])
 let startup_pa = ik[n] * 1e12
 echo "start_us = $&start_us"
 echo "startup_pa = $&startup_pa"

@@ -187,8 +187,9 @@ supply at a time with the same integrator.
 9.2 Start-up
 ------------
 
-The splitter's kick latch (K) never rises during a 1 ms ramp, because its
-latch pulls S up with VDD, so it cannot mark the end of start-up. A new
+The splitter's kick detector (K) never rises during a 1 ms ramp, because S
+follows VDD up (then through a latch, now through a capacitor to VDD, see
+failure note 12.1), so it cannot mark the end of start-up. A new
 detector charges a 0.5 pF MIM capacitor (D) from a weak copy of the settled
 bias through a VCP cascode, and an inverter drives HOLD high until D crosses
 its threshold, about 0.2 ms after the bias has settled at tt. HOLD clamps CAP
@@ -641,11 +642,58 @@ carries no current while VREF sinks. The follower now drains to VDD. The
 function figure at tt did not move (1.0158 nA at -1 nA before and after),
 and the extraction still failed.
 
-Not fixed. The models configuration judges the core from its schematic
-until the operating point converges on the extraction, and the pending list
-holds that item. The next step is the rectifier's replica stacks, whose
-pA-level branches set the class-AB quiescent current and lose headroom at
-ss_cold.
+12.1 Further isolation and the splitter's latch
+-----------------------------------------------
+
+A DC sweep of the input from a converged point (1 to 10 nA, -10 to -1 nA)
+converged at every step with the right outputs (1.0102 nA at 1 nA, 10.057
+nA at 10 nA, tt), so the solutions exist and only Newton's path from the
+zero start fails. A nodeset of every node from that sweep made the -1 nA
+point converge, and leaving out any one block's nodesets (rectifier, VREF
+buffer, squarer, filter or splitter) lost it again. Fixed gmin and source
+ladders of 30 to 100 steps, itl1 of 500 and 2000, abstol 1e-13 with vntol
+1e-5, and an operating point at gmin 1e-12 followed by one at 1e-15 did not
+help. A DC sweep of VDD from zero stalled near 0.19 V.
+
+The following single-operating-point runs of the function deck at eight
+input levels (+-0.7, +-1, +-3 and +-10 nA, tt, extracted core, signoff's
+``.spiceinit``) isolated the cause.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change to the deck
+     - Levels converged of 8
+   * - none (extracted core, splitter schematic)
+     - 1
+   * - splitter replaced by ideal sources
+     - 4
+   * - as above, and both trip-point integrator outputs (VI) forced
+     - 5
+   * - splitter kept, its start-up node S and hold node D forced to VDD
+     - 7 (S alone 3, D alone 4)
+   * - both replica stacks of the rectifier and VREF buffer ideal
+     - no better
+   * - the latch's pull-up XMSL removed, a 29 pA pull-down on S
+     - 8
+
+Cause. The splitter's start-up latch (XMSL pulled S up once the inverter
+output K fell) made S bistable wherever the pg copy XMSD is off, and every
+path from the zero start, gmin or source stepping, had to cross the fold of
+that latch. Fix: S is now a current comparator without a latch. A 29 pA
+nfet (XMSK, from the reference diode) pulls S down against the pg copy, so
+S rests 3 mV below VDD once the bias is up, and S is coupled to VDD by a
+0.5 pF MIM capacitor, so that it follows the supply ramp and the kick
+stays off during the ramp as the latch made it do.
+
+With the fix the converter's operating point converges from scratch on the
+extraction at +-1 nA at all three corners and at +-10 nA except -10 nA at
+tt. The function row on the extraction reads +2.11% at tt and +2.47% at
+ss_cold (``signoff sim build/ex_try.toml function --corner tt,ss_cold``)
+and +0.46% at ff_hot, the schematic +0.89% at tt. Start-up stays met (26.7
+ms at tt and 29.0 ms at ss_cold, schematic), and the bias bench releases
+HOLD at 1543 us at tt (``signoff sim benches/review.toml bias --corner
+tt``).
 
 13 Integration of the rebuilt blocks
 ====================================
