@@ -135,12 +135,12 @@ XMSI_N K S VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.4
 XMSK S na VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58                         $ 29 pA at tt, well below the XMSD chain, so S rests 3 mV under VDD once pg is up
 XMSJ_P KB K VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                     $ full-swing gate for the pull-up kicks
 XMSJ_N KB K VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                     $ full-swing gate for the pull-up kicks
-XMSC S VDD sky130_fd_pr__cap_mim_m3_1 W=16 L=16                                                             $ 0.5 pF to VDD, so S follows the supply ramp and the kick stays quiet
+XMSC VSS S VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=10 ad=1.74 as=1.74 pd=12.58 ps=12.58                          $ 0.5 pF on S holds the kick until the pg copy has charged it
 
 * filter hold
 * HOLD is high from the supply ramp until a weak copy of the settled bias
 * has charged D past the inverter threshold, about 1 ms later. The kick
-* detector above cannot serve, because S follows the ramp itself.
+* detector above gives no such delay after the bias has settled.
 XMHD hd pg VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ 0.31 nA unit, charges D once pg is at its level
 XMHDC D VCP hd VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                   $ waits for VCP as well
 XMHC D VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16                                                            $ 0.5 pF on D sets the delay, a MIM so that D stays down during the ramp

@@ -682,18 +682,26 @@ output K fell) made S bistable wherever the pg copy XMSD is off, and every
 path from the zero start, gmin or source stepping, had to cross the fold of
 that latch. Fix: S is now a current comparator without a latch. A 29 pA
 nfet (XMSK, from the reference diode) pulls S down against the pg copy, so
-S rests 3 mV below VDD once the bias is up, and S is coupled to VDD by a
-0.5 pF MIM capacitor, so that it follows the supply ramp and the kick
-stays off during the ramp as the latch made it do.
+S rests 3 mV below VDD once the bias is up. S keeps its 0.5 pF MOS
+capacitor to VSS, so the kick now runs during the supply ramp until the pg
+copy has charged S. A 0.5 pF MIM capacitor from S to VDD, which kept the
+kick off during the ramp as the latch had, made the ff_hot start-up record
+crawl again (7 us of simulated time in a minute, hand run with signoff's
+``.spiceinit``), while the MOS capacitor to VSS and a MIM to VSS both ran
+at normal speed.
 
 With the fix the converter's operating point converges from scratch on the
 extraction at +-1 nA at all three corners and at +-10 nA except -10 nA at
 tt. The function row on the extraction reads +2.11% at tt and +2.47% at
-ss_cold (``signoff sim build/ex_try.toml function --corner tt,ss_cold``)
-and +0.46% at ff_hot, the schematic +0.89% at tt. Start-up stays met (26.7
-ms at tt and 29.0 ms at ss_cold, schematic), and the bias bench releases
-HOLD at 1543 us at tt (``signoff sim benches/review.toml bias --corner
-tt``).
+ss_cold (``signoff sim signoff/oloid_rms.toml function --corner
+tt,ss_cold``, extracted) and +0.46% at ff_hot, the schematic +0.89% at tt.
+Start-up stays met on the schematic at 26.2 ms (tt), 28.5 ms (ss_cold)
+and 23.5 ms (ff_hot) (``signoff sim signoff/oloid_rms.toml startup
+--schematic``). The bias bench (``signoff sim benches/review.toml bias``)
+releases HOLD at 1173, 1414 and 994 us at tt, ss_cold and ff_hot, 531 and
+651 us after the bias outputs settle within 1% at tt and ss_cold but 111 us
+before it at ff_hot, where the outputs settle at 1105 us. The converter's
+start-up at ff_hot is still met, so this margin is noted, not mended.
 
 13 Integration of the rebuilt blocks
 ====================================
