@@ -808,9 +808,9 @@ XR, 177 fF on VGN, 164 fF on VGP and 143 fF on DA, against a few fF of
 device capacitance at these nodes. With that extraction the stability bench
 read phase margins from -38 deg to +31 deg at ff_hot, and the ripple bench
 (1 nA-RMS sine) read a mean output of 1.314 nA at tt and 1.752 nA at ff_hot
-against 1.018 nA without the wiring (``signoff sim build/ex_try.toml ripple
---corner tt,ss_cold,ff_hot``, where build/ex_try.toml is the models
-configuration with the core's layout key).
+against 1.018 nA without the wiring (``signoff sim signoff/oloid_rms.toml
+ripple --corner tt,ss_cold,ff_hot`` with the core's layout key, as the
+configuration now stands).
 
 The cause was isolated by scaling every extracted wiring capacitor of the
 same tt ripple deck, run by hand with signoff's ``.spiceinit``.
@@ -869,8 +869,8 @@ With the shorter routes the stability bench on the extraction reads, at
 ff_hot, 51.6, 49.0, 28.3 and 18.6 deg for the rectifier loop at +1, +3,
 +10 and +17.3 nA and -1.0, -0.6, 16.1 and 52.7 deg at the negative
 levels, against 53.2 to 82.6 and 48.6 to 55.0 deg on the schematic
-(``signoff sim build/ex_try.toml stability --corner ff_hot``, and the same
-on signoff/oloid_rms.toml). The tt run lost its operating point at one
+(``signoff sim signoff/oloid_rms.toml stability --corner ff_hot``, on the
+extraction and with ``--schematic``). The tt run lost its operating point at one
 level (failure note 12). The ripple bench's mean output stays right
 (1.0206 nA at ff_hot), so the loop does not oscillate at a 1 nA sine, but
 the margin row is missed on the extraction.
@@ -914,4 +914,87 @@ present wiring on every loop node or a crossover about three times lower.
 A lower crossover raises the source's share and the reversal time, which
 already miss, and faster push and pull cells cost current that the power
 row cannot give at ff_hot (0.447 uW of 0.45 uW allowed with the 10%
-reserve). Not fixed in this revision; listed under stability_extracted.
+reserve). Not fixed in this revision; the stability row stands in the pending
+list with its extracted figure.
+
+15 Triangle rows after trim at ff_hot
+=====================================
+
+After trim, the triangle rows read +3.48% (1 nA) and +3.44% (10 nA) at
+ff_hot on the schematic, each with 1.02% of trimmed mismatch drift, against
++2.67% and +2.96% for the sine. The filter alone, driven with a
+triangle-squared ISQ at the RMS level, reads 2.05% (1 nA) and 1.38% (10 nA)
+above its DC error at tt and 2.42% and 2.53% at ff_hot (filter bench with a
+triangle-squared ISQ, ``signoff sim benches/crossings.toml lpf``).
+
+Cause. Two terms make the filter read high whenever ISQ/IOUT swings away
+from 1. The gain of the C-D pair moves with its gate voltage, because its
+halves sit on sources about 100 mV apart (S1 and S2), so their slope
+factors differ: at 10 nA the divider error is -2.8% at ISQ/IOUT = 0.3,
++0.3% at 1 and +4.5% at 3, at tt and at ff_hot, and lifting the loop drains
+clear of the sources did not change it. Second, XS2 carries IOUT + ISQ, so
+S2 moves with ISQ at the signal rate, and the charge that the A-B gates
+need to follow it comes out of IOUT, which biases the mean of IY. The DC
+ratio sweep accounts for only +0.3 to +0.5% of the waveform error at 1 nA,
+and the dynamic term for the remaining +1 to +1.9%.
+
+The attempts were made on the branch lpf-ffhot and measured with ``signoff
+sim signoff/oloid_rms.toml accuracy --corner ff_hot --schematic`` (after
+trim, drift included) and the filter bench. In attempts 1 and 2 the input
+and FB diodes are halved into two units each, the loop is fed eight I0
+units so that S1 - S2 stays within 45 mV over 1 to 10 nA, and XS2 carries a
+standing current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at ff_hot
+     - Before
+     - 1: 5 nA standing in S2
+     - 2: 10 nA standing in S2
+   * - rms_triangle_1n
+     - +3.48%
+     - +1.69%
+     - +1.46%
+   * - rms_triangle_10n
+     - +3.44%
+     - +2.40%
+     - +2.39%
+   * - rms_sine_1n, rms_sine_10n
+     - +2.67%, +2.96%
+     - +1.59%, +2.23%
+     - +1.49%, +2.23%
+   * - rms_square_1n, rms_square_10n
+     - -1.62%, +1.31%
+     - -1.97%, +1.44%
+     - -1.98%, +1.43%
+   * - drift_excess_pct
+     - 1.02
+     - 1.17
+     - 1.17
+   * - power (uW, schematic)
+     - 0.4251
+     - 0.4226
+     - 0.4315
+   * - settling at ff_hot
+     - 21.4 ms
+     - 38.0 ms
+     - 33.0 ms, overshoot 8.6 times the final output
+
+A third attempt fed ISQ and I0 to the opposite sides of the loop so that S2
+stays quiet. The S1 servo oscillated, and with compensation capacitors the
+filter alone read -1 to -1.6% on the triangle. A second servo on S2 gave
+results that depended strongly on its compensation. Smaller or shorter loop
+devices moved the 10 nA DC level by up to -5.6%.
+
+Attempt 2 closes both triangle rows on the schematic but is not taken into
+this revision. In a 12-seed DC run of the filter alone its gain spread rose
+from 6.7% to about 8.9% sigma, while the untrimmed gain row on the
+extraction already reaches +14.97% of its +-15% at ff_hot (``signoff sim
+signoff/oloid_rms.toml gain --corner ff_hot --samples 30``, before this change).
+Its 10 nA standing current puts the extracted power at about 0.453 uW
+against the 0.45 uW that keeps a 10% reserve, and settling at ff_hot keeps
+only 7 ms of margin with an overshoot that is not isolated. The gain row
+and the layout (the new units and XPS/XQS would need their own matched
+placement in layout/core.py) were not run with it. The triangle rows stay
+listed with their figures.
