@@ -204,9 +204,12 @@ extracted core is named, and each names its run. "Whole sign-off run" is the
      - blocks startup
      - HOLD from the splitter clamps CAP to VSS until the bias has settled,
        and presets the output and feedback lines (failure note 9.2).
-     - ``startup`` row: README table. At ff 1.62 V 70 C the hold line
-       never crosses 0.9 V in the bias bench (``make crossings``), open and
-       listed.
+     - ``startup`` row: README table, met on the extraction (26.2 ms worst,
+       ss_cold), after the bench's reference current was ramped with the
+       supply and the splitter's start-up latch was removed (failure notes
+       13.4 and 12.1). At ff 1.62 V 70 C the hold line never crosses 0.9 V
+       in the bias bench (``make crossings``, before the latch change), open
+       and listed.
    * - R17
      - The trim mirror's 19,300 um2 gate line puts a 2 ms pole after the
        filter.
@@ -244,7 +247,8 @@ extracted core is named, and each names its run. "Whole sign-off run" is the
      - minor
      - The bench now opens both loops at the core's split ports with the
        splitter, the capacitor and the real load, in one loop.
-     - ``stability`` row: README table.
+     - ``stability`` row: 48.6 deg at ff_hot on the schematic, -1.0 deg on
+       the extraction (failure note 14.3), open and listed.
    * - R21
      - Gain, matching and margin cannot all hold while the matched copies
        sit on the loop's lines.

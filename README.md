@@ -27,54 +27,58 @@ current to subtract.
 ## 1 Results
 
 The core (rectifier, VREF buffer, squarer/divider, filter transistors,
-output and trim mirrors) is drawn by layout/core.py. It measures 340.7 um by
-688.2 um (233,410 um2 by the sign-off's count) and passes Magic DRC, the
-kit's KLayout deck and netgen LVS in `signoff run signoff/core.toml`, whose
-verdict was SIGNOFF PASS, with its own DC gain row met on the extraction at
-all three corners (+0.02 to +2.14%). The planted layout fault (a via loop
-that skips the first row) is caught by LVS.
+output and trim mirrors) is drawn by layout/core.py. It measures 327.2 um by
+656.7 um (213,860 um2 by the sign-off's count) and passes Magic DRC, the
+kit's KLayout deck and netgen LVS in `signoff run signoff/core.toml`
+(SIGNOFF PASS), with its own DC gain row on the extraction. The planted
+layout fault (a via loop that skips the first row) is caught by LVS. Nets
+that stay inside the core rise on met3 beside their pins, which keeps 30 to
+60 fF on the loop nodes (design failure note 14).
 
 ![core layout](doc/core.png)
 
-The rows of the specification are judged on the core's schematic, because
-the operating point of the whole converter does not yet converge with the
-extracted core at every input level (design failure note 12, pending).
-The following table gives the worst figure of each row over the three
-corners (tt at 1.8 V and 27 C, ss_cold at 1.62 V and 0 C, ff_hot at 1.98 V
-and 70 C), from the first clean-clone `.ci/run` of this revision, except the
-settling figures, which come from `signoff sim signoff/oloid_rms.toml settle`
-after the settle and start-up decks moved to Gear integration. Rows after
-trim use the code that the production trim picks at 27 C and 1.8 V, widened
-by the worst drift of ten trimmed mismatch samples.
+Every row of the specification simulates the extracted core with the
+splitter and capacitor from their schematics. The following table gives
+the worst figure of each row over the three corners (tt at 1.8 V and 27 C,
+ss_cold at 1.62 V and 0 C, ff_hot at 1.98 V and 70 C) from `signoff run
+signoff/oloid_rms.toml` on this revision. Rows after trim use the code that
+the production trim picks at 27 C and 1.8 V, widened by the worst drift of
+ten trimmed mismatch samples.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Function, 1 nA-RMS sine against the +-1 nA DC output | +-3% | +1.36% | ss_cold | met, schematic |
-| RMS error after trim, 1 nA sine | +-3% | +2.67% | ff_hot | met, schematic |
-| RMS error after trim, 10 nA sine | +-3% | +2.96% | ff_hot | met, schematic |
-| RMS error after trim, 1 nA triangle | +-3% | +3.48% | ff_hot | missed, schematic |
-| RMS error after trim, 10 nA triangle | +-3% | +3.44% | ff_hot | missed, schematic |
-| RMS error after trim, 1 nA square | +-3% | -2.72% | ss_cold | met, schematic |
-| RMS error after trim, 10 nA square | +-3% | -2.28% | ss_cold | met, schematic |
-| Untrimmed gain, 30 mismatch samples a corner | +-15% | -10.9 to +12.3% | all | open, one sample without an operating point |
-| Output ripple, 1 nA sine | < 2.5% | 0.44% | ss_cold | met, schematic |
-| Squarer current shift under supply ripple | +-2% | -0.38% | ff_hot | met, schematic |
-| Settling from zero to 1 nA | < 40 ms | 21.4 ms | ff_hot | open, no operating point at ss_cold |
-| Start-up from a 1 ms supply ramp | < 40 ms | 28.4 ms | ss_cold | open, the ff_hot run does not finish in 30 minutes |
-| Supply power, 10 nA sine | < 0.5 uW | 0.378 uW | tt | met, schematic |
-| Phase margin of both loops, +-1 to +-17.3 nA | > 45 deg | 47.0 deg | ss_cold | met, schematic |
+| Function, 1 nA-RMS sine against the +-1 nA DC output | +-3% | +2.47% | ss_cold | met, extracted |
+| RMS error after trim, 1 nA sine | +-3% | +1.65% | ff_hot | open, no operating point at tt and ss_cold |
+| RMS error after trim, 10 nA sine | +-3% | +10.71% | ff_hot | missed, extracted |
+| RMS error after trim, 1 nA triangle | +-3% | +1.76% | ff_hot | open, no operating point at tt and ss_cold |
+| RMS error after trim, 10 nA triangle | +-3% | +10.13% | ff_hot | missed, extracted |
+| RMS error after trim, 1 nA square | +-3% | +1.04% | ff_hot | open, no operating point at tt and ss_cold |
+| RMS error after trim, 10 nA square | +-3% | +10.71% | ff_hot | missed, extracted |
+| Untrimmed gain, 30 mismatch samples a corner | +-15% | -6.7 to +14.97% | ff_hot | open, 14 of 90 samples without an operating point |
+| Output ripple, 1 nA sine | < 2.5% | 0.38% | ff_hot | met, extracted |
+| Squarer current shift under supply ripple | +-2% | -1.09% | ss_cold | met, extracted |
+| Settling from zero to 1 nA | < 40 ms | 24.0 ms | ff_hot | met, extracted |
+| Start-up from a 1 ms supply ramp | < 40 ms | 26.2 ms | ss_cold | met, extracted |
+| Supply power, 10 nA sine | < 0.5 uW | 0.382 uW | tt | met, extracted |
+| Phase margin of both loops, +-1 to +-17.3 nA | > 45 deg | -1.0 deg | ff_hot | missed, extracted; no operating point at tt and ss_cold |
 | Model rows (crest factor 1 to 4, agreement) | +-3%, +-2% | | | model not written |
-| Stretch: 300 pA sine after trim | +-5% | -8.51% | ff_hot | missed, schematic |
+| Stretch: 300 pA sine after trim | +-5% | -7.48% | ff_hot | missed, extracted |
 
-The trimmed mismatch drift adds 0.61% at ss_cold and 1.02% at ff_hot to
-every after-trim figure. Both planted circuit faults are caught in that run:
-bypassed_signal_line moves the function row to -6.5% at tt, and cavg_mult
-(one 5 pF MIM unit for the capacitor) the ripple row to 361% at tt. The
-start-up record at ff_hot waits out the bench's 30-minute limit, so the whole
-`.ci/run` takes close to an hour of wall time on this machine's 8 cores,
-against the 30 minutes the plan aims at. Every unmet row and every part not built yet (the
-converter on the extracted core, the Verilog-A model, the datasheet) stands
-in signoff/pending with its figure.
+Two problems of the extraction remain. The converter's operating point does
+not always converge from scratch at gmin 1e-15 at tt and ss_cold (failure
+note 12), so the accuracy command, the stability bench and 14 mismatch
+samples of the gain bench give no value there. At ff_hot, where every
+bench converges, the wiring on the rectifier's loop nodes leaves a phase
+margin of -1 deg and the 10 nA rows read about 10% high (failure note
+14.3). On the schematic the same revision meets every row except the two
+triangle rows at ff_hot (+3.48% and +3.44%, failure note 15). The planted
+circuit fault cavg_mult (one 5 pF unit for the capacitor) moves the ripple
+row to 4.45% at ff_hot, and bypassed_signal_line (a 3 pF capacitor on a
+squarer input line, drawn by the layout script) is aimed at the function
+row. The whole `.ci/run` takes about 45 minutes on this machine's 8 cores,
+over the 30 minutes the plan aims at, most of it the accuracy command on
+the extraction. Every unmet row and every part not built yet (the
+Verilog-A model, the datasheet) stands in signoff/pending with its figure.
 
 ## 2 Use
 
