@@ -120,8 +120,8 @@ MEASURED = re.compile(r"^measured code (\d+) at ([+-]1) nA in (\w+) = (\S+)$")
 
 def code_lines(code, vdd, where):
     lines = [f"alter vt{k} dc={vdd * ((code >> k) & 1)}" for k in range(trim.CODE_BITS)]
-    for sign in ("+1", "-1"):
-        lines += [f"alter idc dc={sign}n", "op", "let output = i(vout)",
+    for sign, value in (("+1", "1n"), ("-1", "-1n")):
+        lines += [f"alter idc dc={value}", "op", "let output = i(vout)",
                   f"echo \"measured code {code} at {sign} nA in {where} = $&output\""]
     return lines
 
@@ -149,8 +149,7 @@ def read_measured(log, codes, places):
 
 def measure_codes(codes, header, netlist, folder, corner=None):
     """Both polarities at each code at the trim conditions, and at the corner
-    (temperature, supply) in the same run when one is given, so that a
-    mismatch sample keeps its draw."""
+    (temperature, supply) in the same run when one is given."""
     control = []
     for code in codes:
         control += code_lines(code, TRIM_VDD, "trim")
@@ -162,33 +161,30 @@ def measure_codes(codes, header, netlist, folder, corner=None):
             control += code_lines(code, vdd, "corner")
         places.append("corner")
     text = deck("production trim", header, netlist, testbench(trim.NOMINAL_CODE), "\n".join(control))
-    measured = read_measured(run_deck(text, folder, "trim"), codes, places)
-    return measured if corner is not None else measured["trim"]
+    return read_measured(run_deck(text, folder, "trim"), codes, places)
 
 
-def production_trim(header, netlist, folder, corner=None):
+def production_trim(header, netlist, folder):
     """Neighbour search at the trim conditions of an already moved header.
-
-    With a corner, the chosen code is measured there too, and the gain at
-    the corner is returned beside the gains at the trim conditions."""
+    Returns the chosen code and the outputs of every measured code."""
     folder = Path(folder)
-    first = measure_codes([trim.NOMINAL_CODE], header, netlist, folder / "trim_nominal")
-    gain = trim.polarity_gain(*first[trim.NOMINAL_CODE])
-    codes = trim.neighbours(trim.first_code(gain))
-    if corner is None:
-        others = [c for c in codes if c != trim.NOMINAL_CODE]
-        rest = measure_codes(others, header, netlist, folder / "trim_neighbours") if others else {}
-        gains = {c: trim.polarity_gain(*v) for c, v in {**first, **rest}.items()}
-        return trim.best_code(gains), gains, None
-    both = measure_codes(codes, header, netlist, folder / "trim_neighbours", corner)
-    gains = {c: trim.polarity_gain(*v) for c, v in both["trim"].items()}
-    code = trim.best_code(gains)
-    return code, gains, trim.polarity_gain(*both["corner"][code])
+    measured = measure_codes([trim.NOMINAL_CODE], header, netlist, folder / "trim_nominal")["trim"]
+    gain = trim.polarity_gain(*measured[trim.NOMINAL_CODE])
+    others = [c for c in trim.neighbours(trim.first_code(gain)) if c != trim.NOMINAL_CODE]
+    if others:
+        measured.update(measure_codes(others, header, netlist, folder / "trim_neighbours")["trim"])
+    gains = {c: trim.polarity_gain(*v) for c, v in measured.items()}
+    return trim.best_code(gains), measured
 
 
 # ---------------------------------------------------------------------------
 # Drift of a trimmed mismatch sample
 # ---------------------------------------------------------------------------
+# relative difference above which two runs of one deck did not solve the same
+# draw; the outputs are printed to six digits
+SAME_DRAW = 1e-4
+
+
 def mismatch_header(text, seed):
     """A header with device mismatch on and its draw fixed by seed."""
     text, switched = re.subn(r"(?m)^\.param\s+MC_MM_SWITCH\s*=\s*\S+", ".param MC_MM_SWITCH=1", text)
@@ -196,6 +192,24 @@ def mismatch_header(text, seed):
     if not switched or not seeded:
         raise SimulationError("the header has no mismatch switch or no seed option")
     return text
+
+
+def same_draw(first, second):
+    """True when two (+1 nA, -1 nA) output pairs agree to SAME_DRAW."""
+    return all(abs(a - b) <= SAME_DRAW * max(abs(a), abs(b)) for a, b in zip(first, second))
+
+
+def trimmed_gains(header, netlist, folder, corner):
+    """Trim at the conditions of header, then measure the chosen code at the
+    trim conditions and at the corner in one run, so that both gains come
+    from one draw. Returns the code and its gains at trim and at the corner."""
+    folder = Path(folder)
+    code, measured = production_trim(header, netlist, folder)
+    both = measure_codes([code], header, netlist, folder / "trim_corner", corner)
+    if not same_draw(both["trim"][code], measured[code]):
+        raise SimulationError(f"code {code} read {both['trim'][code]} in {folder / 'trim_corner'} "
+                              f"and {measured[code]} in the search: the draw moved between runs")
+    return code, trim.polarity_gain(*both["trim"][code]), trim.polarity_gain(*both["corner"][code])
 
 
 def trimmed_drift(gain_trim, gain_corner):
@@ -215,19 +229,11 @@ def widen(error, excess):
     return error + math.copysign(excess, error)
 
 
-def drift_excess(header_path, netlist, folder, corner, pool):
-    """Worst drift of ten fixed-seed samples, trimmed at 27 C and 1.8 V by
-    DC and remeasured by DC at the corner, beyond that of the nominal part."""
-    moved = header_text(header_path, TRIM_TEMP, TRIM_VDD)
-
-    def drift(seed):
-        header = moved if seed is None else mismatch_header(moved, seed)
-        name = "drift_nominal" if seed is None else f"drift_{seed}"
-        code, gains, gain_corner = production_trim(header, netlist, Path(folder) / name, corner)
-        return trimmed_drift(gains[code], gain_corner)
-
-    nominal, *samples = pool.map(drift, [None, *DRIFT_SEEDS])
-    return nominal, worst_excess(samples, nominal)
+def sample_drift(header, netlist, folder, corner, seed):
+    """Drift of one fixed-seed mismatch sample, trimmed at the conditions of header."""
+    _, gain_trim, gain_corner = trimmed_gains(mismatch_header(header, seed), netlist,
+                                              Path(folder) / f"drift_{seed}", corner)
+    return trimmed_drift(gain_trim, gain_corner)
 
 
 # ---------------------------------------------------------------------------
@@ -268,19 +274,30 @@ def main():
     except ValueError as garbled:
         print(f"accuracy: corner temperature or supply unparsed: {garbled}", file=sys.stderr)
         return 2
+
+    pool = ThreadPoolExecutor(max_workers=WORKERS)
     try:
-        header = header_text(header_path, TRIM_TEMP, TRIM_VDD)
-        code, gains, _ = production_trim(header, netlist, folder)
-        print(f"trim_code = {code}")
-        print(f"trim_gain = {gains[code]:.6g}")
         header = header_text(header_path)
-        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            errors = dict(zip(CASES, pool.map(
-                lambda name: waveform_error(name, code, header, netlist, folder), CASES)))
-            nominal_drift, excess = drift_excess(header_path, netlist, folder, corner, pool)
+        trim_header = header_text(header_path, TRIM_TEMP, TRIM_VDD)
+
+        # mismatch samples run while the nominal part is trimmed
+        samples = [pool.submit(sample_drift, trim_header, netlist, folder, corner, seed)
+                   for seed in DRIFT_SEEDS]
+        code, gain_trim, gain_corner = trimmed_gains(trim_header, netlist, folder / "trim", corner)
+        print(f"trim_code = {code}")
+        print(f"trim_gain = {gain_trim:.6g}")
+
+        waves = {name: pool.submit(waveform_error, name, code, header, netlist, folder)
+                 for name in CASES}
+        errors = {name: job.result() for name, job in waves.items()}
+        nominal_drift = trimmed_drift(gain_trim, gain_corner)
+        excess = worst_excess([job.result() for job in samples], nominal_drift)
     except (SimulationError, trim.TrimError) as error:
         print(f"accuracy: {error}", file=sys.stderr)
+        pool.shutdown(cancel_futures=True)
         return 1
+    pool.shutdown()
+
     print(f"drift_nominal_pct = {nominal_drift:.4g}")
     print(f"drift_excess_pct = {excess:.4g}")
     print(f"level_sine_pct = {errors['sine_1n'] - errors['sine_10n']:.4g}")

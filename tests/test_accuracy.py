@@ -123,3 +123,24 @@ def test_measured_output_missing_a_polarity_or_place_fails():
 def test_garbled_measured_output_fails():
     with pytest.raises(SimulationError):
         accuracy.read_measured(LOG.replace("1.01e-09\n", "nan-ish\n", 1), [31], ["trim"])
+
+
+def test_code_lines_set_both_polarities_without_a_plus_sign():
+    lines = accuracy.code_lines(33, 1.8, "trim")
+    assert "alter vt0 dc=1.8" in lines and "alter vt1 dc=0.0" in lines and "alter vt5 dc=1.8" in lines
+    assert [line for line in lines if line.startswith("alter idc")] == ["alter idc dc=1n", "alter idc dc=-1n"]
+    assert 'echo "measured code 33 at -1 nA in trim = $&output"' in lines
+
+
+@pytest.mark.parametrize("first, second", [((1.0e-9, 0.99e-9), (1.00005e-9, 0.99e-9)),
+                                           ((1.00005e-9, 0.99e-9), (1.0e-9, 0.99e-9))])
+def test_same_draw_within_print_precision(first, second):
+    assert accuracy.same_draw(first, second)
+
+
+@pytest.mark.parametrize("first, second", [((1.0e-9, 0.99e-9), (1.001e-9, 0.99e-9)),
+                                           ((1.0e-9, 0.99e-9), (1.0e-9, -0.99e-9)),
+                                           ((1.0e-9, 0.99e-9), (0.99e-9, 1.0e-9))])
+def test_different_draws_in_either_order(first, second):
+    assert not accuracy.same_draw(first, second)
+    assert not accuracy.same_draw(second, first)
