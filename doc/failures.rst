@@ -998,3 +998,26 @@ only 7 ms of margin with an overshoot that is not isolated. The gain row
 and the layout (the new units and XPS/XQS would need their own matched
 placement in layout/core.py) were not run with it. The triangle rows stay
 listed with their figures.
+
+16 Level error at 10 nA on the extraction
+=========================================
+
+After trim, the 10 nA rows read +10.2% (sine), +9.6% (triangle) and
++10.3% (square) at ff_hot on the extraction, while the 1 nA rows read +0.6
+to +1.4% (``signoff sim signoff/oloid_rms.toml accuracy --corner ff_hot``).
+The DC transfer is right at that corner: the same deck cut to operating
+points gives 10.011 and 9.997 nA at +10 and -10 nA and 1.0085 and 1.0069
+nA at +1 and -1 nA (code 31, hand run with the run folder's
+``.spiceinit``). So the error is dynamic.
+
+A 4 ms transient of the 10 nA-RMS sine deck with V(IIN) - V(VREF), X - XR,
+VGN and VGP saved shows the cause. At ff_hot the rectifier loop oscillates
+at about 45 kHz through the whole positive half-period and into the
+negative one, with X - XR swinging 0.25 V and V(IIN) - V(VREF) 100 mV, and
+the oscillation is rectified into the output (10.47 nA mean over the 2 to 4
+ms window). At tt the same loop rings after each crossing into the positive
+half and decays within about 0.4 ms as the level falls (124 extrema of
+X - XR in 2 ms, against 172 at ff_hot), which accounts for the tt 10 nA
+rows reading 0.5 to 0.9% above the 1 nA rows. This is the phase margin of
+failure note 14.3 at the high positive levels (28.4 deg at +10 nA and 18.6
+deg at +17.3 nA at ff_hot), so the 10 nA rows wait on the stability fix.
