@@ -917,6 +917,87 @@ row cannot give at ff_hot (0.447 uW of 0.45 uW allowed with the 10%
 reserve). Not fixed in this revision; the stability row stands in the pending
 list with its extracted figure.
 
+14.4 Attempts on the extracted phase margin
+------------------------------------------
+
+A finer isolation (the stability deck cut to the rectifier loop at ff_hot,
+wiring removed from one node at a time, AC at 40 points a decade, hand runs
+with signoff's ``.spiceinit``) gives the following margins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wiring removed from
+     - -1 nA
+     - -10 nA
+   * - none
+     - -1.0 deg at 28.9 kHz
+     - 15.8 deg at 58.6 kHz
+   * - VGP
+     - 14.6 deg
+     - 21.4 deg
+   * - GS
+     - 13.7 deg
+     - 27.1 deg
+   * - DC
+     - 12.8 deg
+     - 30.8 deg
+   * - XR
+     - 6.9 deg
+     - 6.5 deg
+   * - X
+     - 3.5 deg
+     - 21.5 deg
+   * - any other loop node, one at a time
+     - -2.5 to -0.3 deg
+     - 14.1 to 17.8 deg
+
+The operating points of the extraction name two causes. The follower loop
+of the pull cell (node DC) runs at the 0.6 nA follower current, so with 29
+fF of wiring its bandwidth is about 70 kHz, while XC1 carries 6.1 nA at -10
+nA. The source line (XPD, XPO, XSD) carries only 0.82 nA at -1 nA and 3.4
+nA at -10 nA, 0.8 and 0.34 of the output, because VRS rises with the line
+current. At ff_hot and negative levels XS2 also sinks 0.47 nA instead of 2.5
+nA, so the floating control has collapsed there.
+
+Three attempts were made on the branch stab. In attempts 1 and 2 the
+devices were edited in the extracted netlist, so the wiring stayed as
+drawn. Attempt 3 is attempt 2 drawn and extracted (``signoff sim
+signoff/oloid_rms.toml stability --corner ff_hot`` and ``--corner tt``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - ff_hot, -1 / -10 nA
+     - tt, +1 / +10 nA
+   * - before
+     - -1.0 / 15.8 deg
+     - 27.0 / 9.5 deg
+   * - 1: push and pull cells at 2.4 nA in four units (XQA, XQC and the
+       followers XA2, XC2), XA1 and XC1 idle at 0.6 nA as before
+     - 7.5 / 27.2 deg
+     - 27.5 deg / no operating point
+   * - 2: as 1, and the output pair XMK, XMS with XNFC at L=8 instead of
+       4, so the lines carry more than the output
+     - 28.9 / 38.3 deg
+     - 39.2 deg / no operating point
+   * - 3: attempt 2 drawn (centroid sets for the new units) and extracted
+     - 20.3 / 48.3 deg, least 20.3 deg (rectifier -1 nA)
+     - 36.4 deg / no operating point
+
+Attempt 3 does worse than attempt 2 because the new units lengthen the
+loop nodes' wiring: X from 28 to 54 fF, XR 31 to 56 fF, DA 28 to 68 fF, DC
+29 to 62 fF, GS 50 to 67 fF and VGN 59 to 80 fF. It also lowers the
+crossover by 10 to 30% at every level, the function row reads +2.70% at tt
+against +2.11%, and the power deck at tt and the stability deck at +-10 and
++-17.3 nA at tt lose their operating points. It is not merged, and the
+branch is kept. A placement that keeps the cell units beside their
+followers (a plain row instead of the centroid order brought DA only to 52
+fF) and a floating control that does not collapse at ff_hot are the next
+steps. The stability row stays pending with its extracted figure of
+-1.0 deg.
+
 15 Triangle rows after trim at ff_hot
 =====================================
 
