@@ -703,6 +703,22 @@ releases HOLD at 1173, 1414 and 994 us at tt, ss_cold and ff_hot, 531 and
 before it at ff_hot, where the outputs settle at 1105 us. The converter's
 start-up at ff_hot is still met, so this margin is noted, not mended.
 
+12.2 Samples without an operating point on the extraction
+---------------------------------------------------------
+
+In the clean-clone run of the extracted core, 14 of the 90 gain samples
+have no figure (tt samples 13, 20, 21, 26 and 30, ss_cold samples 3, 8, 18,
+21, 23, 24, 25, 26 and 30). Their logs show that the first operating point,
+at +1 nA from the zero start, fails in every one of them (dynamic and true
+gmin stepping and source stepping). The second, at -1 nA, converges in six
+of them (tt 13 by source stepping, ss_cold 18, 23, 24 and 30 by dynamic
+gmin stepping, ss_cold 25 by true gmin stepping) and fails in the other
+eight. The accuracy command's drift trims stop in the same way at seed 8
+of the tt header and seed 3 of the ss_cold header. No isolating run of
+these samples has been made yet, so the cause is not known; the suspects of
+12.1 (the splitter's cascoded outputs with the trip-point integrators) and
+the collapsed floating control of note 14.4 remain.
+
 13 Integration of the rebuilt blocks
 ====================================
 
