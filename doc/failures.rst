@@ -1118,3 +1118,33 @@ X - XR in 2 ms, against 172 at ff_hot), which accounts for the tt 10 nA
 rows reading 0.5 to 0.9% above the 1 nA rows. This is the phase margin of
 failure note 14.3 at the high positive levels (28.4 deg at +10 nA and 18.6
 deg at +17.3 nA at ff_hot), so the 10 nA rows wait on the stability fix.
+
+17 Run time of the sign-off run
+===============================
+
+The clean-clone ``.ci/run`` of the previous revision took 2492 s on this
+machine, 41.5 minutes against the 30 minutes aimed at. Most of it was the
+accuracy command on the extraction: each of its operating points needs
+dynamic gmin stepping (about 6 s each), and each of its 30 ms transients
+took 3 to 6 minutes under the load of the whole run.
+
+Two changes were made. The drift trims no longer measure all three
+candidate codes at the corner: the search runs at 27 C and 1.8 V, and one
+more run measures the chosen code at the trim conditions and at the corner,
+so that both gains come from one draw (the command checks that this run
+reads the search's outputs for that code to 1e-4). The nominal part's trim
+is shared with the waveforms, and the ten mismatch samples run while it is
+trimmed. A drift sample takes 10 operating points instead of 14. At
+ff_hot the figures did not move (trim code 31, drift excess 0.4038% against
+0.4031%) and the command took 7.2 minutes alone (``signoff sim
+signoff/oloid_rms.toml accuracy --corner ff_hot``).
+
+The KLU solver halved the time of a waveform transient (a 6 ms cut of the
+1 nA sine deck at tt: 29 s against 15 s, same output to 1e-5) and kept the
+function figure (+2.1096% at tt) and the ff_hot stability figure (-0.975
+deg). Set for every bench, it cost operating points in the whole run
+(``signoff run signoff/oloid_rms.toml``): the supply row at tt and ss_cold
+and the power row at tt lost theirs, and 19 gain samples had none against
+14. KLU is therefore used only in the accuracy command's waveform
+transients, whose operating points at tt and ss_cold all converge with it
+(the 14 decks of the earlier clean-clone run cut to their operating point).

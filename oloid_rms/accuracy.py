@@ -249,7 +249,10 @@ def waveform_error(name, code, header, netlist, folder):
         f"meas tran iavg avg i(vout) from={WINDOW[0]} to={WINDOW[1]}",
         "echo \"average_output = $&iavg\"",
     ])
-    text = deck(f"accuracy {name}", header, netlist, testbench(code, source_line(waveform, rms)), control)
+    # KLU halves the transient time here. The trim's operating points keep the
+    # default solver, with which more mismatch samples converge.
+    text = deck(f"accuracy {name}", header + "\n.options klu", netlist,
+                testbench(code, source_line(waveform, rms)), control)
     log = run_deck(text, Path(folder) / name, "run")
     values = [AVERAGE.match(line.strip()) for line in log.splitlines()]
     values = [m.group(1) for m in values if m]
