@@ -239,8 +239,10 @@ extracted core is named, and each names its run. "Whole sign-off run" is the
      - The floor was the class-AB minimum current counted by both halves'
        copies; the rebuilt loop holds it near 1 pA (failure note 10.2).
      - ``rectifier_dc`` at tt: excess over abs(Iin) +2.4 pA at 1 nA and
-       +25 pA at 10 nA. The accuracy command prints level_sine_pct (README
-       table).
+       +25 pA at 10 nA. The accuracy command prints level_sine_pct: -8.97%
+       at ff_hot on the extraction, where the loop oscillates at 10 nA
+       (failure note 16; ``signoff sim signoff/oloid_rms.toml accuracy
+       --corner ff_hot``).
    * - R20
      - The stability bench loaded the rectifier with two diodes and repeated
        one block 16 times.
@@ -248,7 +250,8 @@ extracted core is named, and each names its run. "Whole sign-off run" is the
      - The bench now opens both loops at the core's split ports with the
        splitter, the capacitor and the real load, in one loop.
      - ``stability`` row: 48.6 deg at ff_hot on the schematic, -1.0 deg on
-       the extraction (failure note 14.3), open and listed.
+       the extraction (failure note 14.3); three attempts reached 20.3 deg
+       and are not merged (failure note 14.4), open and listed.
    * - R21
      - Gain, matching and margin cannot all hold while the matched copies
        sit on the loop's lines.

@@ -1148,3 +1148,10 @@ and the power row at tt lost theirs, and 19 gain samples had none against
 14. KLU is therefore used only in the accuracy command's waveform
 transients, whose operating points at tt and ss_cold all converge with it
 (the 14 decks of the earlier clean-clone run cut to their operating point).
+
+With both changes the clean-clone ``.ci/run`` took 2432 s (40.5 minutes)
+against 2492 s. The accuracy command finished after 25 to 27 minutes at
+the three corners, and the stability, supply and power benches started only
+after it, so the wall time is still set by the accuracy command's
+operating points and waveforms on the extraction. The run time stays over
+the 30 minutes aimed at.

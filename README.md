@@ -41,19 +41,21 @@ Every row of the specification simulates the extracted core with the
 splitter and capacitor from their schematics. The following table gives
 the worst figure of each row over the three corners (tt at 1.8 V and 27 C,
 ss_cold at 1.62 V and 0 C, ff_hot at 1.98 V and 70 C) from `signoff run
-signoff/oloid_rms.toml` on this revision. Rows after trim use the code that
+signoff/oloid_rms.toml` on this revision (its clean-clone CI run; the
+after-trim figures at ff_hot from `signoff sim signoff/oloid_rms.toml accuracy
+--corner ff_hot`). Rows after trim use the code that
 the production trim picks at 27 C and 1.8 V, widened by the worst drift of
 ten trimmed mismatch samples.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | Function, 1 nA-RMS sine against the +-1 nA DC output | +-3% | +2.47% | ss_cold | met, extracted |
-| RMS error after trim, 1 nA sine | +-3% | +1.65% | ff_hot | open, no operating point at tt and ss_cold |
-| RMS error after trim, 10 nA sine | +-3% | +10.71% | ff_hot | missed, extracted |
+| RMS error after trim, 1 nA sine | +-3% | +1.68% | ff_hot | open, no operating point at tt and ss_cold |
+| RMS error after trim, 10 nA sine | +-3% | +10.65% | ff_hot | missed, extracted; no operating point at tt and ss_cold |
 | RMS error after trim, 1 nA triangle | +-3% | +1.76% | ff_hot | open, no operating point at tt and ss_cold |
-| RMS error after trim, 10 nA triangle | +-3% | +10.13% | ff_hot | missed, extracted |
+| RMS error after trim, 10 nA triangle | +-3% | +10.03% | ff_hot | missed, extracted; no operating point at tt and ss_cold |
 | RMS error after trim, 1 nA square | +-3% | +1.04% | ff_hot | open, no operating point at tt and ss_cold |
-| RMS error after trim, 10 nA square | +-3% | +10.71% | ff_hot | missed, extracted |
+| RMS error after trim, 10 nA square | +-3% | +10.67% | ff_hot | missed, extracted; no operating point at tt and ss_cold |
 | Untrimmed gain, 30 mismatch samples a corner | +-15% | -6.7 to +14.97% | ff_hot | open, 14 of 90 samples without an operating point |
 | Output ripple, 1 nA sine | < 2.5% | 0.38% | ff_hot | met, extracted |
 | Squarer current shift under supply ripple | +-2% | -1.09% | ss_cold | met, extracted |
@@ -66,19 +68,25 @@ ten trimmed mismatch samples.
 
 Two problems of the extraction remain. The converter's operating point does
 not always converge from scratch at gmin 1e-15 at tt and ss_cold (failure
-note 12), so the accuracy command, the stability bench and 14 mismatch
-samples of the gain bench give no value there. At ff_hot, where every
-bench converges, the wiring on the rectifier's loop nodes leaves a phase
-margin of -1 deg and the 10 nA rows read about 10% high (failure note
-14.3). On the schematic the same revision meets every row except the two
-triangle rows at ff_hot (+3.48% and +3.44%, failure note 15). The planted
-circuit fault cavg_mult (one 5 pF unit for the capacitor) moves the ripple
-row to 4.45% at ff_hot, and bypassed_signal_line (a 3 pF capacitor on a
-squarer input line, drawn by the layout script) is aimed at the function
-row. The whole `.ci/run` takes about 45 minutes on this machine's 8 cores,
-over the 30 minutes the plan aims at, most of it the accuracy command on
-the extraction. Every unmet row and every part not built yet (the
-Verilog-A model, the datasheet) stands in signoff/pending with its figure.
+notes 12 and 12.2), so the accuracy command, the stability bench and 14
+mismatch samples of the gain bench give no value there. At ff_hot, where
+every bench converges, the wiring on the rectifier's loop nodes leaves a
+phase margin of -1 deg (failure note 14.3), and at 10 nA the loop
+oscillates at about 45 kHz, which puts the 10 nA rows about 10% high while
+the DC transfer at +-10 nA is right to 0.1% (failure note 16). Three
+attempts on the margin (faster push and pull cells, a longer output pair,
+and both drawn) reached 20.3 deg at best and cost operating points at tt, so
+they are not merged (failure note 14.4). On the schematic the same revision
+meets every row except the two triangle rows at ff_hot (+3.48% and +3.44%,
+failure note 15). The planted circuit fault cavg_mult (one 5 pF unit for
+the capacitor) moves the ripple row to 4.45% at ff_hot, and
+bypassed_signal_line (a 3 pF capacitor on a squarer input line, drawn by the
+layout script) is aimed at the function row. The whole `.ci/run` took
+2432 s (40.5 minutes) on this machine's 8 cores in its clean-clone run of
+this revision, over the 30 minutes the plan aims at, most of it the
+accuracy command on the extraction (failure note 17). Every unmet row and
+every part not built yet (the Verilog-A model, the datasheet) stands in
+signoff/pending with its figure.
 
 ## 2 Use
 
