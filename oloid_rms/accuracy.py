@@ -278,28 +278,27 @@ def main():
         print(f"accuracy: corner temperature or supply unparsed: {garbled}", file=sys.stderr)
         return 2
 
-    pool = ThreadPoolExecutor(max_workers=WORKERS)
-    try:
-        header = header_text(header_path)
-        trim_header = header_text(header_path, TRIM_TEMP, TRIM_VDD)
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        try:
+            header = header_text(header_path)
+            trim_header = header_text(header_path, TRIM_TEMP, TRIM_VDD)
 
-        # mismatch samples run while the nominal part is trimmed
-        samples = [pool.submit(sample_drift, trim_header, netlist, folder, corner, seed)
-                   for seed in DRIFT_SEEDS]
-        code, gain_trim, gain_corner = trimmed_gains(trim_header, netlist, folder / "trim", corner)
-        print(f"trim_code = {code}")
-        print(f"trim_gain = {gain_trim:.6g}")
+            # mismatch samples run while the nominal part is trimmed
+            samples = [pool.submit(sample_drift, trim_header, netlist, folder, corner, seed)
+                       for seed in DRIFT_SEEDS]
+            code, gain_trim, gain_corner = trimmed_gains(trim_header, netlist, folder / "trim", corner)
+            print(f"trim_code = {code}")
+            print(f"trim_gain = {gain_trim:.6g}")
 
-        waves = {name: pool.submit(waveform_error, name, code, header, netlist, folder)
-                 for name in CASES}
-        errors = {name: job.result() for name, job in waves.items()}
-        nominal_drift = trimmed_drift(gain_trim, gain_corner)
-        excess = worst_excess([job.result() for job in samples], nominal_drift)
-    except (SimulationError, trim.TrimError) as error:
-        print(f"accuracy: {error}", file=sys.stderr)
-        pool.shutdown(cancel_futures=True)
-        return 1
-    pool.shutdown()
+            waves = {name: pool.submit(waveform_error, name, code, header, netlist, folder)
+                     for name in CASES}
+            errors = {name: job.result() for name, job in waves.items()}
+            nominal_drift = trimmed_drift(gain_trim, gain_corner)
+            excess = worst_excess([job.result() for job in samples], nominal_drift)
+        except (SimulationError, trim.TrimError) as error:
+            print(f"accuracy: {error}", file=sys.stderr)
+            pool.shutdown(cancel_futures=True)
+            return 1
 
     print(f"drift_nominal_pct = {nominal_drift:.4g}")
     print(f"drift_excess_pct = {excess:.4g}")

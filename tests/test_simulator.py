@@ -24,7 +24,7 @@ def run_case(folder, init_lines):
 
 
 def test_tolerances_sit_below_the_signal():
-    options = dict(item.split("=") for item in spice_section()["options"].split() if "=" in item)
+    options = dict(item.split("=") for item in spice_section()["options"].split())
     assert float(options["abstol"]) <= 1e-15
     assert float(options["gmin"]) <= 1e-15
 
