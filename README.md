@@ -134,7 +134,34 @@ in this order.
 | IOUT | output | 0.3 to 13 nA | RMS current into a load between 0.2 V and VDD - 0.6 V |
 | TRIM5..TRIM0 | input | CMOS | gain code, G = 0.70 + code x 0.60/63, nominal 32 |
 
-## 5 Repository
+## 5 Production trim
+
+The trim code is set once per part at 27 C and 1.8 V. The tester applies
+1 nA DC of each polarity and the two outputs are averaged into a gain. The
+nominal code 32 is measured first, the gain law then predicts a code from it,
+and that code and its two neighbours are measured. The code whose gain lies
+nearest unity is kept, the lower one on a tie.
+
+A tester record is a CSV file whose rows may come in any order. It contains
+the following columns.
+
+| Column | Unit | Description |
+|---|---|---|
+| code | | trim code, integer 0 to 63 |
+| input_na | nA | applied input, +1 or -1 |
+| output_na | nA | measured output |
+
+The command reads a record and prints the measured gains, then the code on
+its last line. tests/cases/trim_record.csv is a part whose core gain is 0.93,
+for which code 39 is picked.
+
+    python3 -m oloid_rms.trim tests/cases/trim_record.csv
+
+A record that cannot be read, is garbled, or lacks a code that the search
+needs stops the command with exit status 1 and a one-line message on stderr,
+which names the record line where there is one. Nothing is printed on stdout.
+
+## 6 Repository
 
 The repository is laid out as the following table shows.
 
