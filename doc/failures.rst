@@ -719,6 +719,48 @@ these samples has been made yet, so the cause is not known; the suspects of
 12.1 (the splitter's cascoded outputs with the trip-point integrators) and
 the collapsed floating control of note 14.4 remain.
 
+12.3 Operating points started from the nominal part
+---------------------------------------------------
+
+Isolating runs on the extracted core at tt (hand decks of the accuracy
+command's trim deck with the signoff header, code 32) showed that the
+failing draws are not far from a solution. With the node voltages of the
+nominal part's operating point as ``.nodeset`` lines, seed 8 of the tt
+header converges at +1 and -1 nA in 0.45 s each without gmin stepping
+(1.01618 nA at +1 nA), while the same operating point from the zero start
+takes 33 s of gmin stepping. Seed 3 of the ss_cold header, trimmed at 27 C
+and 1.8 V, converges at codes 30, 32 and 34 from the nominal starts of the
+trim conditions, and at 0 C and 1.62 V from the nominal starts of the
+corner, but not from those of the trim conditions (gmin and source
+stepping fail). A start taken at +1 nA does not serve -1 nA either: the
+rectifier and the VREF buffer trade roles with the polarity, and their
+inner nodes move by up to 0.6 V, so that operating point falls back to 17 s
+of gmin stepping. Leaving those nodes free and fixing the rest made both
+polarities slower (20 s each).
+
+So the cause of the missing figures is the zero start under gmin 1e-15,
+not the circuit: every failing draw has a solution next to the nominal
+one. The fix keeps the circuit and changes how the benches start. The
+accuracy command and the gain bench (now a command, one run a sample) first
+solve the nominal part from scratch at code 32, once a polarity and once a
+condition (trim conditions and the corner), and write its node voltages.
+Every later operating point runs in a deck of one polarity and one
+condition that starts from the matching nominal voltages. Runs of one
+header still solve one draw: the drift trims measure the chosen code again
+at the trim conditions and check it against the search to 1e-4.
+
+With the fix the accuracy command gives every figure at tt and ss_cold for
+the first time on the extraction (``signoff sim signoff/oloid_rms.toml
+accuracy --corner tt`` and ``--corner ss_cold``): the six after-trim rows
+read +2.14, +3.00, +2.22, +2.66, +1.32 and +2.59% at tt and +2.64, +2.23,
++2.80, +1.75, +0.91 and +2.26% at ss_cold (sine, triangle and square at
+1 and 10 nA, drift excess 0 at tt and 0.289% at ss_cold). The command took
+4.8 minutes (16 CPU minutes) at tt with the machine otherwise loaded by
+one more bench. The gain bench gives all 30 ss_cold samples (``signoff sim
+signoff/oloid_rms.toml gain --corner ss_cold --samples 30``), from -8.00%
+to +15.38%, sample 15 above the limit; it takes 42 CPU seconds a sample,
+most of it the nominal part's two operating points from scratch.
+
 13 Integration of the rebuilt blocks
 ====================================
 

@@ -8,7 +8,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import trim
+from . import nodeset, trim
 from .spice import SimulationError, run_deck
 
 PERIOD = 1e-3
@@ -116,12 +116,16 @@ def deck(title, header, netlist, body, control):
 # Trim at 27 C and 1.8 V
 # ---------------------------------------------------------------------------
 MEASURED = re.compile(r"^measured code (\d+) at ([+-]1) nA in (\w+) = (\S+)$")
+POLARITIES = (("+1", "1n"), ("-1", "-1n"))
 
 
-def code_lines(code, vdd, where):
+def code_lines(code, vdd, where, polarities=POLARITIES, dump=False):
     lines = [f"alter vt{k} dc={vdd * ((code >> k) & 1)}" for k in range(trim.CODE_BITS)]
-    for sign, value in (("+1", "1n"), ("-1", "-1n")):
-        lines += [f"alter idc dc={value}", "op", "let output = i(vout)",
+    for sign, value in polarities:
+        lines += [f"alter idc dc={value}", "op"]
+        if dump:
+            lines.append(nodeset.dump_line())
+        lines += ["let output = i(vout)",
                   f"echo \"measured code {code} at {sign} nA in {where} = $&output\""]
     return lines
 
@@ -147,32 +151,48 @@ def read_measured(log, codes, places):
     return result
 
 
-def measure_codes(codes, header, netlist, folder, corner=None):
-    """Both polarities at each code at the trim conditions, and at the corner
-    (temperature, supply) in the same run when one is given."""
-    control = []
-    for code in codes:
-        control += code_lines(code, TRIM_VDD, "trim")
-    places = ["trim"]
-    if corner is not None:
-        temp, vdd = corner
-        control += [f"option temp={temp}", f"alter vdd dc={vdd}"]
-        for code in codes:
-            control += code_lines(code, vdd, "corner")
-        places.append("corner")
-    text = deck("production trim", header, netlist, testbench(trim.NOMINAL_CODE), "\n".join(control))
-    return read_measured(run_deck(text, folder, "trim"), codes, places)
+def measure_codes(codes, header, netlist, folder, starts=None, corner=None, dump=False):
+    """Both polarities at each code, at the trim conditions of header or at
+    corner (temperature, supply). One run a polarity, each started from its
+    own nodeset in starts. With dump, also the nodesets that the first code's
+    operating points give."""
+    where = "trim" if corner is None else "corner"
+    vdd = TRIM_VDD if corner is None else corner[1]
+    logs = []
+    dumped = {}
+    for sign, value in POLARITIES:
+        control = [] if corner is None else [f"option temp={corner[0]}", f"alter vdd dc={vdd}"]
+        for index, code in enumerate(codes):
+            control += code_lines(code, vdd, where, [(sign, value)], dump and index == 0)
+        start = starts[sign] if starts else ""
+        text = deck("production trim", header + "\n" + start, netlist,
+                    testbench(trim.NOMINAL_CODE), "\n".join(control))
+        run_folder = Path(folder) / f"{where}_{'pos' if sign == '+1' else 'neg'}"
+        logs.append(run_deck(text, run_folder, "trim"))
+        if dump:
+            dumped[sign] = nodeset.nodeset_text(nodeset.read_nodes(run_folder / nodeset.NODES_FILE))
+    return read_measured("\n".join(logs), codes, [where])[where], dumped
 
 
-def production_trim(header, netlist, folder):
+def reference_starts(header, netlist, folder, corner=None):
+    """The nominal part at the nominal code from scratch (gmin stepping):
+    its outputs, and the nodesets of both polarities for every later run."""
+    return measure_codes([trim.NOMINAL_CODE], header, netlist, folder, corner=corner, dump=True)
+
+
+def production_trim(header, netlist, folder, starts, nominal=None):
     """Neighbour search at the trim conditions of an already moved header.
+    nominal holds the outputs at the nominal code when they are measured.
     Returns the chosen code and the outputs of every measured code."""
     folder = Path(folder)
-    measured = measure_codes([trim.NOMINAL_CODE], header, netlist, folder / "trim_nominal")["trim"]
+    if nominal is None:
+        nominal, _ = measure_codes([trim.NOMINAL_CODE], header, netlist, folder / "trim_nominal", starts)
+    measured = dict(nominal)
     gain = trim.polarity_gain(*measured[trim.NOMINAL_CODE])
     others = [c for c in trim.neighbours(trim.first_code(gain)) if c != trim.NOMINAL_CODE]
     if others:
-        measured.update(measure_codes(others, header, netlist, folder / "trim_neighbours")["trim"])
+        found, _ = measure_codes(others, header, netlist, folder / "trim_neighbours", starts)
+        measured.update(found)
     gains = {c: trim.polarity_gain(*v) for c, v in measured.items()}
     return trim.best_code(gains), measured
 
@@ -199,17 +219,20 @@ def same_draw(first, second):
     return all(abs(a - b) <= SAME_DRAW * max(abs(a), abs(b)) for a, b in zip(first, second))
 
 
-def trimmed_gains(header, netlist, folder, corner):
-    """Trim at the conditions of header, then measure the chosen code at the
-    trim conditions and at the corner in one run, so that both gains come
-    from one draw. Returns the code and its gains at trim and at the corner."""
+def trimmed_gains(header, netlist, folder, corner, starts, nominal=None):
+    """Trim at the conditions of header, then measure the chosen code again
+    there and at the corner. The runs of one header solve one draw, which the
+    repeated measurement checks. starts holds the nodesets of the trim
+    conditions ("trim") and of the corner ("corner").
+    Returns the code and its gains at trim and at the corner."""
     folder = Path(folder)
-    code, measured = production_trim(header, netlist, folder)
-    both = measure_codes([code], header, netlist, folder / "trim_corner", corner)
-    if not same_draw(both["trim"][code], measured[code]):
-        raise SimulationError(f"code {code} read {both['trim'][code]} in {folder / 'trim_corner'} "
+    code, measured = production_trim(header, netlist, folder, starts["trim"], nominal)
+    again, _ = measure_codes([code], header, netlist, folder / "trim_again", starts["trim"])
+    if not same_draw(again[code], measured[code]):
+        raise SimulationError(f"code {code} read {again[code]} in {folder / 'trim_again'} "
                               f"and {measured[code]} in the search: the draw moved between runs")
-    return code, trim.polarity_gain(*both["trim"][code]), trim.polarity_gain(*both["corner"][code])
+    at_corner, _ = measure_codes([code], header, netlist, folder / "trim_corner", starts["corner"], corner)
+    return code, trim.polarity_gain(*again[code]), trim.polarity_gain(*at_corner[code])
 
 
 def trimmed_drift(gain_trim, gain_corner):
@@ -229,10 +252,11 @@ def widen(error, excess):
     return error + math.copysign(excess, error)
 
 
-def sample_drift(header, netlist, folder, corner, seed):
-    """Drift of one fixed-seed mismatch sample, trimmed at the conditions of header."""
+def sample_drift(header, netlist, folder, corner, seed, starts):
+    """Drift of one fixed-seed mismatch sample, trimmed at the conditions of
+    header, its operating points started from the nominal part's."""
     _, gain_trim, gain_corner = trimmed_gains(mismatch_header(header, seed), netlist,
-                                              Path(folder) / f"drift_{seed}", corner)
+                                              Path(folder) / f"drift_{seed}", corner, starts)
     return trimmed_drift(gain_trim, gain_corner)
 
 
@@ -242,7 +266,7 @@ def sample_drift(header, netlist, folder, corner, seed):
 AVERAGE = re.compile(r"^average_output = (\S+)$")
 
 
-def waveform_error(name, code, header, netlist, folder):
+def waveform_error(name, code, header, netlist, folder, start=""):
     waveform, rms = CASES[name]
     control = "\n".join([
         f"tran {MAX_STEP} {STOP} 0 {MAX_STEP}",
@@ -251,7 +275,7 @@ def waveform_error(name, code, header, netlist, folder):
     ])
     # KLU halves the transient time here. The trim's operating points keep the
     # default solver, with which more mismatch samples converge.
-    text = deck(f"accuracy {name}", header + "\n.options klu", netlist,
+    text = deck(f"accuracy {name}", header + "\n.options klu\n" + start, netlist,
                 testbench(code, source_line(waveform, rms)), control)
     log = run_deck(text, Path(folder) / name, "run")
     values = [AVERAGE.match(line.strip()) for line in log.splitlines()]
@@ -283,15 +307,26 @@ def main():
             header = header_text(header_path)
             trim_header = header_text(header_path, TRIM_TEMP, TRIM_VDD)
 
-            # mismatch samples run while the nominal part is trimmed
-            samples = [pool.submit(sample_drift, trim_header, netlist, folder, corner, seed)
-                       for seed in DRIFT_SEEDS]
-            code, gain_trim, gain_corner = trimmed_gains(trim_header, netlist, folder / "trim", corner)
+            # The nominal part, solved from scratch at both conditions, gives
+            # the starts of every later operating point. From there Newton
+            # converges in a few iterations, also for the mismatch samples
+            # on which gmin stepping fails.
+            references = {"trim": pool.submit(reference_starts, trim_header, netlist, folder / "trim" / "trim_nominal"),
+                          "corner": pool.submit(reference_starts, trim_header, netlist, folder / "reference", corner)}
+            nominal, trim_starts = references["trim"].result()
+            starts = {"trim": trim_starts, "corner": references["corner"].result()[1]}
+
+            # the transients are the longest runs, so they queue first
+            code, gain_trim, gain_corner = trimmed_gains(trim_header, netlist, folder / "trim", corner,
+                                                         starts, nominal)
             print(f"trim_code = {code}")
             print(f"trim_gain = {gain_trim:.6g}")
-
-            waves = {name: pool.submit(waveform_error, name, code, header, netlist, folder)
+            waves = {name: pool.submit(waveform_error, name, code, header, netlist, folder,
+                                       starts["corner"]["+1"])
                      for name in CASES}
+            samples = [pool.submit(sample_drift, trim_header, netlist, folder, corner, seed, starts)
+                       for seed in DRIFT_SEEDS]
+
             errors = {name: job.result() for name, job in waves.items()}
             nominal_drift = trimmed_drift(gain_trim, gain_corner)
             excess = worst_excess([job.result() for job in samples], nominal_drift)
