@@ -7,7 +7,7 @@ STAMP   := build/.setup
 SHELL   := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: setup sim gmid layout test review mismatch supply-blocks crossings clean
+.PHONY: setup sim gmid layout test review mismatch supply-blocks crossings curves plots clean
 
 # ---------------------------------------------------------------------------
 # Pinned Python packages
@@ -78,6 +78,16 @@ crossings: setup
 	  signoff sim benches/crossings.toml $$bench --corner $(CROSSING_CORNERS) \
 	    --out build/signoff/crossings.$$bench | tee build/crossings/$$bench.txt || exit 1; \
 	done
+
+# ---------------------------------------------------------------------------
+# Datasheet curves: DC transfer and trim law on the extracted core at tt,
+# then the plots, with the settle and startup records of the last sign-off run
+# ---------------------------------------------------------------------------
+curves: setup layout
+	signoff sim benches/datasheet.toml curves --corner tt --out build/signoff/datasheet
+
+plots: setup
+	$(PYTHON) -m oloid_rms.plots
 
 clean:
 	rm -rf build spec
