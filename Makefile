@@ -7,7 +7,7 @@ STAMP   := build/.setup
 SHELL   := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: setup sim gmid layout test review mismatch supply-blocks crossings clean
+.PHONY: setup sim gmid layout model test review mismatch supply-blocks crossings clean
 
 # ---------------------------------------------------------------------------
 # Pinned Python packages
@@ -34,9 +34,18 @@ layout: setup
 	$(PYTHON) layout/core.py
 
 # ---------------------------------------------------------------------------
+# Verilog-A model, written to build/model
+# ---------------------------------------------------------------------------
+model: build/model/oloid_rms.osdi
+
+build/model/oloid_rms.osdi: model/oloid_rms.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+# ---------------------------------------------------------------------------
 # Tests and sign-off
 # ---------------------------------------------------------------------------
-test: setup layout
+test: setup layout model
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/core.toml
 	signoff run $(CONFIG)

@@ -1,0 +1,97 @@
+// ---------------------------------------------------------------------------
+// oloid_rms.va   behavioural model of the RMS-to-DC converter
+// ---------------------------------------------------------------------------
+`include "constants.vams"
+`include "disciplines.vams"
+
+module oloid_rms(VDD, VSS, IIN, VREF, IOUT);
+    inout VDD, VSS, IIN, VREF, IOUT;
+    electrical VDD, VSS, IIN, VREF, IOUT;
+    electrical trip, cap;
+
+    // trim code
+    parameter integer code        = 32       from [0:63];
+
+    // input node and VREF buffer
+    parameter real    vref_level  = 0.9      from (0:inf);
+    parameter real    g_vref      = 1e-6     from (0:inf);
+    parameter real    c_in        = 0.15e-12 from [0:inf);
+
+    // class-AB rectifier
+    parameter real    iq          = 2e-12    from (0:inf);
+    parameter real    v_slope     = 0.02     from (0:inf);
+    parameter real    tau_trip    = 50e-6    from (0:inf);
+    parameter real    gain_neg    = 1.0      from (0:inf);
+
+    // squarer/divider, relative error over |Iin| / I_filter
+    parameter real    gain_fb     = 1.0      from (0:inf);
+    parameter real    fb_decade   = 0.0      from (-1:1);
+    parameter real    err_r0p5    = 0.0      from (-1:1);
+    parameter real    err_r2      = 0.0      from (-1:1);
+    parameter real    err_r4      = 0.0      from (-1:1);
+    parameter real    err_r10     = 0.0      from (-1:1);
+
+    // log-domain low-pass
+    parameter real    tau         = 11.2e-3  from (0:inf);
+    parameter real    i_zero      = 0.3e-9   from (0:inf);
+    parameter real    n_slope     = 1.3      from (0:inf);
+
+    // output and trim mirrors
+    parameter real    gain_out    = 1.0      from (0:inf);
+    parameter real    gain_fixed  = 0.70     from (0:inf);
+    parameter real    gain_step   = 0.60/63  from (0:inf);
+    parameter real    i_leak      = 0.0;
+
+    // node scale of the trip integrator
+    parameter real    g_scale     = 1e-9     from (0:inf);
+
+    real v_in, u, i_push, i_pull, i_rect, i_abs;
+    real i_filter, i_fb, ratio, log_ratio, err, i_sq, v_cap;
+
+    analog begin
+        // input node
+        v_in = V(IIN, VREF);
+        I(VREF, VSS) <+ g_vref * (V(VREF, VSS) - vref_level);
+        I(IIN, VREF) <+ ddt(c_in * v_in);
+
+        // trip integrator, holds IIN at VREF at DC
+        I(trip) <+ g_scale * ddt(tau_trip * V(trip));
+        I(trip) <+ g_scale * v_in;
+
+        // class-AB output pair, push x pull = iq^2
+        u      = (v_in - V(trip)) / v_slope;
+        i_push = iq * limexp(u);
+        i_pull = iq * limexp(-u);
+        i_rect = i_push - i_pull;
+        i_abs  = i_push + gain_neg * i_pull;
+        I(IIN, VREF) <+ i_rect;
+
+        // filter output, exponential of the capacitor state
+        v_cap    = n_slope * $vt;
+        i_filter = i_zero * limexp(V(cap) / v_cap);
+
+        // squarer/divider
+        i_fb      = gain_fb * (1 + fb_decade * log(i_filter / 1e-9)) * i_filter;
+        ratio     = i_abs / i_filter;
+        log_ratio = ln(max(ratio, 1e-6));
+        if (log_ratio < ln(0.5))
+            err = err_r0p5;
+        else if (log_ratio < 0)
+            err = err_r0p5 * log_ratio / ln(0.5);
+        else if (log_ratio < ln(2))
+            err = err_r2 * log_ratio / ln(2);
+        else if (log_ratio < ln(4))
+            err = err_r2 + (err_r4 - err_r2) * (log_ratio - ln(2)) / ln(2);
+        else if (log_ratio < ln(10))
+            err = err_r4 + (err_r10 - err_r4) * (log_ratio - ln(4)) / ln(2.5);
+        else
+            err = err_r10;
+        i_sq = (1 + err) * i_abs * i_abs / i_fb;
+
+        // log-domain low-pass, tau d(i_filter)/dt = i_sq - i_filter
+        I(cap) <+ ddt(tau * i_filter) + i_filter - i_sq;
+
+        // output and trim mirrors
+        I(VDD, IOUT) <+ gain_out * (gain_fixed + code * gain_step) * i_filter + i_leak;
+    end
+endmodule

@@ -1,0 +1,610 @@
+# ---------------------------------------------------------------------------
+# model.py   model parameters from the transistors, then model figures
+# ---------------------------------------------------------------------------
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from . import accuracy, trim
+from .spice import SimulationError, read_wrdata, run_deck
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCE = ROOT / "model" / "oloid_rms.va"
+WORKERS = 3
+
+# characterisation levels
+LEVEL = 1e-9
+HIGH_LEVEL = 10e-9
+RATIOS = {"r0p5": 0.5, "r2": 2.0, "r4": 4.0, "r10": 10.0}
+TAU_FREQUENCY = 10.0
+
+# crossing transient: +1 nA to -1 nA at EDGE_START
+EDGE_START = 50e-6
+EDGE = 1e-6
+CROSSING_STOP = 600e-6
+CROSSING_STEP = 1e-6
+
+# pulse trains on the model
+PULSE_PERIOD = 2e-3
+CREST_FACTORS = (1, 2, 3, 4, 10)
+PULSE_RMS = 1e-9
+PULSE_HOLD = 1e-3
+PULSE_WINDOW = (50e-3, 70e-3)
+MODEL_STEP = 0.5e-6
+
+# name: unit, in the order of the parameter file
+PARAMETERS = {
+    "vref_level": "V",
+    "c_in":       "F",
+    "iq":         "A",
+    "v_slope":    "V",
+    "tau_trip":   "s",
+    "gain_neg":   "",
+    "gain_fb":    "",
+    "fb_decade":  "",
+    "err_r0p5":   "",
+    "err_r2":     "",
+    "err_r4":     "",
+    "err_r10":    "",
+    "tau":        "s",
+    "gain_out":   "",
+    "gain_fixed": "",
+    "gain_step":  "",
+    "i_leak":     "A",
+}
+
+SOURCE_CAPACITANCE = 0.5e-12
+
+
+class ModelError(SimulationError):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Converter with the squarer output apart from the filter input
+# ---------------------------------------------------------------------------
+def open_top_text():
+    """The top subcircuit as oloid_rms_open, with ISQ split into ISQ_SQ and ISQ_LPF."""
+    text = accuracy.top_text()
+    text, ports = re.subn(r"(?mi)^\.subckt\s+oloid_rms\s+(.*)$",
+                          r".subckt oloid_rms_open \1 ISQ_SQ ISQ_LPF", text)
+    text, joined = re.subn(r"(?m)^(XCORE\s+(?:\S+\s+){6})ISQ\s+ISQ\b", r"\1ISQ_SQ ISQ_LPF", text)
+    text, ends = re.subn(r"(?mi)^\.ends\s+oloid_rms\s*$", ".ends oloid_rms_open", text)
+    if (ports, joined, ends) != (1, 1, 1):
+        raise ModelError("cells/oloid_rms.spice no longer has the ISQ pair that the model bench splits")
+    return text
+
+
+def open_testbench(code):
+    """The split converter: the filter input sinks ISQF, and the squarer output
+    is held at the filter input's level through ESQ, which measures ISQ."""
+    lines = [
+        "VDD   vdd 0 {vdd}",
+        "IBIAS vdd ibias 5n",
+        "RBIAS vdd ibias 100G",
+        *accuracy.trim_sources(code),
+        "IDC  vref iin dc 0",
+        "RSRC iin vref 1G",
+        "CSRC iin vref 0.5p",
+        "XDUT vdd 0 iin vref ibias iout t5 t4 t3 t2 t1 t0 isq_sq isq_lpf oloid_rms_open",
+        f"ISQF isq_lpf 0 dc {LEVEL:g} ac 1",
+        "ESQ  isq_sq 0 isq_lpf 0 1",
+        "VOUT iout 0 0.6",
+    ]
+    return "\n".join(lines)
+
+
+def open_deck(title, header, netlist, body, control):
+    return "\n".join([f"* {title}", header, netlist, open_top_text(), body,
+                      ".control", "set num_threads=1", control, ".endc", ".end", ""])
+
+
+# ---------------------------------------------------------------------------
+# Operating points
+# ---------------------------------------------------------------------------
+# Each analysis solves its first point from scratch (about 6 s on the
+# extraction), and a DC sweep continues from its neighbour for the rest.
+SWEEP_STEP = 0.5e-9
+SWEEP_VALUES = ("isq", "iout", "vin", "vref")
+
+
+def sweep_lines(source, start, stop, step, table):
+    return [
+        f"dc {source} {start:g} {stop:g} {step:g}",
+        "let isq = -i(esq)",
+        "let iout = i(vout)",
+        "let vin = v(iin) - v(vref)",
+        "let vlevel = v(vref)",
+        f"wrdata {table} isq iout vin vlevel",
+    ]
+
+
+def read_sweep(path, wanted, step):
+    """{name: {value: number}} at the sweep values in wanted {name: sweep value}."""
+    data = read_wrdata(path, 2 * len(SWEEP_VALUES) - 1, least_rows=2)
+    scale = data[:, 0]
+    points = {}
+    for name, value in wanted.items():
+        row = int(np.argmin(np.abs(scale - value)))
+        if abs(scale[row] - value) > 1e-3 * abs(step):
+            raise ModelError(f"{path} has no point at {value:g}")
+        points[name] = {v: float(data[row, 2 * k + 1]) for k, v in enumerate(SWEEP_VALUES)}
+    return points
+
+
+def squarer_points():
+    """Name, input and filter current of each point of the squarer sweep."""
+    points = [("unit", LEVEL, LEVEL), ("negative", -LEVEL, LEVEL), ("zero", 0.0, LEVEL)]
+    points += [(name, ratio * LEVEL, LEVEL) for name, ratio in RATIOS.items()]
+    return points
+
+
+def run_squarer(header, netlist, folder):
+    """Squarer output over the input at the unit filter level, then the
+    filter level raised to HIGH_LEVEL at an input of HIGH_LEVEL."""
+    top = max(i for _, i, _ in squarer_points())
+    control = [f"alter isqf dc={LEVEL:g}"]
+    control += sweep_lines("idc", -LEVEL, top, SWEEP_STEP, "input.dat")
+    control += [f"alter idc dc={HIGH_LEVEL:g}"]
+    control += sweep_lines("isqf", LEVEL, HIGH_LEVEL, HIGH_LEVEL - LEVEL, "level.dat")
+    folder = Path(folder)
+    run_deck(open_deck("model squarer points", header, netlist,
+                       open_testbench(trim.NOMINAL_CODE), "\n".join(control)),
+             folder, "squarer")
+    points = read_sweep(folder / "input.dat", {n: i for n, i, _ in squarer_points()}, SWEEP_STEP)
+    level = read_sweep(folder / "level.dat", {"high_input": LEVEL, "high": HIGH_LEVEL},
+                       HIGH_LEVEL - LEVEL)
+    points.update(level)
+    return points
+
+
+def run_output(header, netlist, folder, vdd):
+    """Output at the nominal code and with its one set bit cleared (code 0),
+    then the filter response at the unit point."""
+    msb = trim.CODE_BITS - 1
+    if trim.NOMINAL_CODE != 1 << msb:
+        raise ModelError(f"the code sweep expects the nominal code {trim.NOMINAL_CODE} to be the MSB alone")
+    control = [f"alter idc dc={LEVEL:g}", f"alter isqf dc={LEVEL:g}"]
+    control += sweep_lines(f"vt{msb}", vdd, 0, -vdd, "code.dat")
+    control += [
+        f"ac dec 1 {TAU_FREQUENCY / 100:g} {TAU_FREQUENCY:g}",
+        "let gain_ac = abs(i(vout))",
+        "let gain_low = gain_ac[0]",
+        "let gain_tau = gain_ac[2]",
+        "echo \"filter response = $&gain_low $&gain_tau\"",
+    ]
+    folder = Path(folder)
+    log = run_deck(open_deck("model output points", header, netlist,
+                             open_testbench(trim.NOMINAL_CODE), "\n".join(control)),
+                   folder, "output")
+    points = read_sweep(folder / "code.dat", {"code_nominal": vdd, "code_low": 0.0}, vdd)
+    points["response"] = read_response(log)
+    return points
+
+
+def read_response(log):
+    found = re.findall(r"^filter response = (\S+) (\S+)\s*$", log, re.M)
+    if len(found) != 1:
+        raise ModelError("the filter response was not printed once")
+    try:
+        return tuple(float(x) for x in found[0])
+    except ValueError:
+        raise ModelError(f"unparsed filter response {found[0]}")
+
+
+# ---------------------------------------------------------------------------
+# Crossing transient
+# ---------------------------------------------------------------------------
+def crossing_source():
+    end = EDGE_START + EDGE
+    return (f"ISIG vref iin dc 0 pwl(0 {LEVEL:g} {EDGE_START:g} {LEVEL:g} "
+            f"{end:g} {-LEVEL:g} {CROSSING_STOP:g} {-LEVEL:g})")
+
+
+def run_crossing(header, netlist, folder):
+    body = open_testbench(trim.NOMINAL_CODE).replace("IDC  vref iin dc 0", crossing_source())
+    control = "\n".join([
+        "save v(iin) v(vref) i(esq)",
+        f"tran {CROSSING_STEP:g} {CROSSING_STOP:g} 0 {CROSSING_STEP:g}",
+        "let vin = v(iin) - v(vref)",
+        "let isq = -i(esq)",
+        "wrdata crossing.dat vin isq",
+    ])
+    folder = Path(folder)
+    run_deck(open_deck("model crossing", header + "\n.options klu", netlist, body, control),
+             folder, "crossing")
+    data = read_wrdata(folder / "crossing.dat", 3)
+    return data[:, 0], data[:, 1], data[:, 3]
+
+
+# ---------------------------------------------------------------------------
+# Static model, as the Verilog-A module computes it at DC
+# ---------------------------------------------------------------------------
+ERROR_POINTS = ((0.5, "err_r0p5"), (1.0, None), (2.0, "err_r2"), (4.0, "err_r4"), (10.0, "err_r10"))
+
+
+def squarer_error(ratio, params):
+    """Relative squarer error, linear in ln(ratio) between the table points."""
+    table = [(math.log(r), params[name] if name else 0.0) for r, name in ERROR_POINTS]
+    position = math.log(max(ratio, 1e-6))
+    if position <= table[0][0]:
+        return table[0][1]
+    for (x0, y0), (x1, y1) in zip(table, table[1:]):
+        if position < x1:
+            return y0 + (y1 - y0) * (position - x0) / (x1 - x0)
+    return table[-1][1]
+
+
+def rectified(input_current, params):
+    """Push plus pull current at DC, where the trip integrator holds IIN at VREF."""
+    iq = params["iq"]
+    u = math.asinh(input_current / (2 * iq))
+    return iq * math.exp(u) + params["gain_neg"] * iq * math.exp(-u)
+
+
+def static_squarer(input_current, filter_current, params):
+    """Squarer output at DC for a filter output of filter_current."""
+    absolute = rectified(input_current, params)
+    feedback = params["gain_fb"] * (1 + params["fb_decade"] * math.log10(filter_current / 1e-9)) * filter_current
+    return (1 + squarer_error(absolute / filter_current, params)) * absolute ** 2 / feedback
+
+
+def static_output(filter_current, code, params):
+    return (params["gain_out"] * (params["gain_fixed"] + code * params["gain_step"]) * filter_current
+            + params["i_leak"])
+
+
+# ---------------------------------------------------------------------------
+# Parameters from the block points
+# ---------------------------------------------------------------------------
+FIT_ROUNDS = 200
+FIT_TOLERANCE = 1e-7
+
+
+def positive(value, what):
+    if not (isinstance(value, float) and math.isfinite(value) and value > 0):
+        raise ModelError(f"{what} {value!r} is not a positive number")
+    return value
+
+
+def fit_squarer(points):
+    """gain_neg, iq, gain_fb, fb_decade and the error table, so that the static
+    model meets every squarer point."""
+    measured = {name: positive(points[name]["isq"], f"ISQ at point {name}")
+                for name, _, _ in squarer_points()}
+    measured["high"] = positive(points["high"]["isq"], "ISQ at point high")
+    where = {name: (i, f) for name, i, f in squarer_points()}
+    where["high"] = (HIGH_LEVEL, HIGH_LEVEL)
+
+    params = {"iq": 1e-12, "gain_neg": 1.0, "gain_fb": 1.0, "fb_decade": 0.0}
+    params.update({f"err_{name}": 0.0 for name in RATIOS})
+    for _ in range(FIT_ROUNDS):
+        ratio = {name: static_squarer(*where[name], params) / measured[name] for name in measured}
+        params["gain_neg"] /= math.sqrt(ratio["negative"])
+        params["gain_fb"] *= ratio["unit"]
+        params["iq"] /= math.sqrt(ratio["zero"])
+        params["fb_decade"] = (1 + params["fb_decade"]) * ratio["high"] - 1
+        for name in RATIOS:
+            params[f"err_{name}"] = (1 + params[f"err_{name}"]) / ratio[name] - 1
+        if max(abs(r - 1) for r in ratio.values()) < FIT_TOLERANCE:
+            return params
+    raise ModelError(f"squarer fit left residuals {ratio}")
+
+
+def fit_tau(response):
+    low, at_frequency = (positive(float(x), "filter response") for x in response)
+    if at_frequency >= low:
+        raise ModelError(f"filter response {at_frequency} at {TAU_FREQUENCY} Hz is not below {low}")
+    return math.sqrt((low / at_frequency) ** 2 - 1) / (2 * math.pi * TAU_FREQUENCY)
+
+
+def fit_output(points):
+    """Pin current = gain_out (gain_fixed + code gain_step) I_filter + i_leak.
+    The trim law takes its shape from codes 0 and 32 and is scaled to the
+    designed gain at the nominal code, so gain_out is the mirror gain there."""
+    unit = positive(points["high_input"]["iout"], "output at the unit filter level")
+    high = positive(points["high"]["iout"], "output at the high filter level")
+    nominal_code = positive(points["code_nominal"]["iout"], f"output at code {trim.NOMINAL_CODE}")
+    low_code = positive(points["code_low"]["iout"], "output at code 0")
+    slope = (high - unit) / (HIGH_LEVEL - LEVEL)
+    leak = unit - slope * LEVEL
+    fixed = (low_code - leak) / LEVEL
+    step = (nominal_code - low_code) / (trim.NOMINAL_CODE * LEVEL)
+    scale = trim.gain_law(trim.NOMINAL_CODE) / (fixed + trim.NOMINAL_CODE * step)
+    return {"gain_out": slope / trim.gain_law(trim.NOMINAL_CODE),
+            "gain_fixed": fixed * scale, "gain_step": step * scale, "i_leak": leak}
+
+
+def fit_crossing(time, input_voltage, iq):
+    """Dead band, node capacitance and trip integrator time from the reversal
+    of +1 nA to -1 nA.
+
+    The node swings by the dead band 2 v_slope asinh(I / 2 iq) while the
+    input current charges it, and then returns to VREF with tau_trip, which
+    is the area under the return over the swing."""
+    before = input_voltage[time < EDGE_START]
+    after = time >= EDGE_START
+    if len(before) < 2 or after.sum() < 10:
+        raise ModelError("the crossing record does not span the edge")
+    level = float(np.mean(before))
+    swing_wave = level - input_voltage[after]
+    peak = int(np.argmax(swing_wave))
+    swing = float(swing_wave[peak])
+    if swing <= 0:
+        raise ModelError("IIN did not move at the edge")
+    t_after = time[after]
+    t_peak = float(t_after[peak] - EDGE_START)
+    if peak >= len(t_after) - 10:
+        raise ModelError("IIN had not turned back before the end of the crossing record")
+
+    v_slope = swing / (2 * math.asinh(LEVEL / (2 * iq)))
+    c_in = max(LEVEL * t_peak / swing - SOURCE_CAPACITANCE, 0.0)
+
+    tail = swing_wave[peak:]
+    area = float(np.trapezoid(tail, t_after[peak:]))
+    span = float(t_after[-1] - t_after[peak])
+    tau_trip = area / swing
+    # the record cuts the tail off at span
+    for _ in range(50):
+        tau_trip = area / swing / (1 - math.exp(-span / tau_trip))
+    return {"v_slope": v_slope, "c_in": c_in, "tau_trip": tau_trip}, {"swing": swing, "t_peak": t_peak}
+
+
+def parameters_from(squarer, output, crossing):
+    points = dict(squarer)
+    points.update(output)
+    params = {"vref_level": positive(points["unit"]["vref"], "VREF level")}
+    params.update(fit_squarer(points))
+    params["tau"] = fit_tau(points["response"])
+    params.update(fit_output(points))
+    crossing_params, _ = fit_crossing(*crossing, params["iq"])
+    params.update(crossing_params)
+    return {name: params[name] for name in PARAMETERS}
+
+
+# ---------------------------------------------------------------------------
+# Parameter file
+# ---------------------------------------------------------------------------
+PARAMETER_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
+
+
+def write_parameters(path, params):
+    lines = [f"{name:<11} = {params[name]:.8g}" for name in PARAMETERS]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_parameters(path):
+    """Every model parameter from a file of name = value lines."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"no parameter file at {path}")
+    params = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        match = PARAMETER_LINE.match(line)
+        if not match or match.group(1) not in PARAMETERS:
+            raise ModelError(f"{path}:{number}: unparsed line '{line.strip()}'")
+        if match.group(1) in params:
+            raise ModelError(f"{path}:{number}: {match.group(1)} given twice")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise ModelError(f"{path}:{number}: value {match.group(2)!r} is not a number")
+        if not math.isfinite(value):
+            raise ModelError(f"{path}:{number}: value {match.group(2)!r} is not finite")
+        params[match.group(1)] = value
+    missing = [name for name in PARAMETERS if name not in params]
+    if missing:
+        raise ModelError(f"{path} lacks {', '.join(missing)}")
+    return params
+
+
+# ---------------------------------------------------------------------------
+# Model runs
+# ---------------------------------------------------------------------------
+def compile_model(folder):
+    """OpenVAF build of the model into folder; returns the .osdi path."""
+    if shutil.which("openvaf") is None:
+        raise ModelError("openvaf is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    target = folder / "oloid_rms.osdi"
+    result = subprocess.run(["openvaf", str(SOURCE), "-o", str(target)],
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (folder / "openvaf.log").write_text(result.stdout)
+    if result.returncode != 0 or not target.is_file():
+        raise ModelError(f"openvaf failed on {SOURCE}, see {folder / 'openvaf.log'}")
+    return target
+
+
+def model_card(params, code):
+    values = " ".join(f"{name}={params[name]:.8g}" for name in PARAMETERS)
+    return f".model oloid oloid_rms code={code} {values}"
+
+
+def model_deck(title, osdi, params, code, vdd, temp, signal, stop, window):
+    """The model in the converter's testbench, printing the window mean of the output."""
+    lines = [
+        f"* {title}",
+        f".temp {temp:g}",
+        ".option abstol=1e-15 gmin=1e-15",
+        model_card(params, code),
+        f"VDD   vdd 0 {vdd:g}",
+        "IDC  vref iin dc 0",
+        signal,
+        "RSRC iin vref 1G",
+        "CSRC iin vref 0.5p",
+        "NDUT vdd 0 iin vref iout oloid",
+        "VOUT iout 0 0.6",
+        ".control",
+        "set num_threads=1",
+        # pre_osdi loads the model before the circuit is parsed, as a
+        # line of .control in batch mode
+        f"pre_osdi {osdi}",
+        f"tran {MODEL_STEP:g} {stop:g} 0 {MODEL_STEP:g}",
+        f"meas tran iavg avg i(vout) from={window[0]:g} to={window[1]:g}",
+        "echo \"average_output = $&iavg\"",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def read_average(log, what):
+    values = [m.group(1) for m in (accuracy.AVERAGE.match(line.strip()) for line in log.splitlines()) if m]
+    if len(values) != 1:
+        raise ModelError(f"{what}: expected one average output, found {len(values)}")
+    try:
+        average = float(values[0])
+    except ValueError:
+        raise ModelError(f"{what}: unparsed average {values[0]!r}")
+    if not math.isfinite(average):
+        raise ModelError(f"{what}: average {values[0]!r} is not finite")
+    return average
+
+
+def trapezoid(t, begin, end, level, edge):
+    """level between begin and end, each edge centred on its time."""
+    rise = np.clip((t - begin) / edge + 0.5, 0.0, 1.0)
+    fall = np.clip((end - t) / edge + 0.5, 0.0, 1.0)
+    return level * np.minimum(rise, fall)
+
+
+def pulse_points(crest_factor, rms=PULSE_RMS, period=PULSE_PERIOD, edge=EDGE, hold=PULSE_HOLD,
+                 stop=PULSE_WINDOW[1]):
+    """Bipolar pulse train: +A for period / (2 CF^2), zero, -A for as long,
+    zero, with A = CF x rms and widths between edge midpoints. The train
+    follows a hold at rms, where the operating point is taken."""
+    amplitude = crest_factor * rms
+    width = period / (2 * crest_factor ** 2)
+    if width <= edge:
+        raise ModelError(f"crest factor {crest_factor} leaves pulses no longer than their edges")
+    pulses = [(-edge, hold, rms)]
+    start = hold + edge
+    while start < stop + period:
+        pulses += [(start, start + width, amplitude),
+                   (start + period / 2, start + period / 2 + width, -amplitude)]
+        start += period
+    # corners on a 1 ps grid, so that no two PWL times nearly coincide
+    corners = sorted({0.0} | {round(max(t + d, 0.0), 12) for b, e, _ in pulses for t in (b, e)
+                               for d in (-edge / 2, edge / 2)})
+    times = np.array(corners)
+    values = sum(trapezoid(times, b, e, level, edge) for b, e, level in pulses)
+    values[np.abs(values) < 1e-6 * rms] = 0.0
+    return [(float(t), float(y)) for t, y in zip(times, values)]
+
+
+def pwl_rms(points, start, stop):
+    """Exact RMS of a piecewise-linear waveform over [start, stop]."""
+    t = np.array([p[0] for p in points])
+    y = np.array([p[1] for p in points])
+    if not (t[0] <= start < stop <= t[-1]):
+        raise ModelError(f"window {start} to {stop} outside the waveform")
+    grid = np.unique(np.concatenate(([start, stop], t[(t > start) & (t < stop)])))
+    values = np.interp(grid, t, y)
+    a, b, dt = values[:-1], values[1:], np.diff(grid)
+    return math.sqrt(float(np.sum((a * a + a * b + b * b) * dt / 3)) / (stop - start))
+
+
+def pulse_source(points):
+    pairs = " ".join(f"{t:.9g} {y:.6g}" for t, y in points)
+    return f"ISIG vref iin dc 0 pwl({pairs})"
+
+
+def model_pulse_error(crest_factor, osdi, params, code, vdd, temp, folder):
+    points = pulse_points(crest_factor)
+    rms = pwl_rms(points, *PULSE_WINDOW)
+    text = model_deck(f"model pulse train, crest factor {crest_factor}", osdi, params, code, vdd, temp,
+                      pulse_source(points), PULSE_WINDOW[1], PULSE_WINDOW)
+    log = run_deck(text, Path(folder) / f"cf{crest_factor}", "run")
+    return error_pct(read_average(log, f"crest factor {crest_factor}"), rms)
+
+
+def model_sine_average(osdi, params, code, vdd, temp, folder):
+    text = model_deck("model sine", osdi, params, code, vdd, temp,
+                      accuracy.source_line("sine", 1e-9), accuracy.STOP, accuracy.WINDOW)
+    return read_average(run_deck(text, Path(folder) / "sine_model", "run"), "model sine")
+
+
+def error_pct(measured, reference):
+    if not (math.isfinite(measured) and math.isfinite(reference) and reference > 0):
+        raise ModelError(f"cannot compare {measured!r} with {reference!r}")
+    return 100 * (measured / reference - 1)
+
+
+# ---------------------------------------------------------------------------
+# Bench
+# ---------------------------------------------------------------------------
+def trim_and_sine(header_path, netlist, folder):
+    """Production trim at 27 C and 1.8 V, then the transistors' 1 nA sine at
+    the corner with the chosen code. Returns the code and the mean output."""
+    trim_header = accuracy.header_text(header_path, accuracy.TRIM_TEMP, accuracy.TRIM_VDD)
+    code, _ = accuracy.production_trim(trim_header, netlist, Path(folder) / "trim")
+    error = accuracy.waveform_error("sine_1n", code, accuracy.header_text(header_path), netlist, folder)
+    return code, accuracy.CASES["sine_1n"][1] * (1 + error / 100)
+
+
+def main():
+    try:
+        header_path = os.environ["SIGNOFF_HEADER"]
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        folder = Path(os.environ.get("SIGNOFF_DIR", "build/model"))
+        temp = float(os.environ["SIGNOFF_TEMP"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        print(f"model: {missing} is not set", file=sys.stderr)
+        return 2
+    except ValueError as garbled:
+        print(f"model: corner temperature or supply unparsed: {garbled}", file=sys.stderr)
+        return 2
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        try:
+            header = accuracy.header_text(header_path)
+            osdi = compile_model(folder / "va")
+
+            # transistors: trim and sine beside the block points
+            reference = pool.submit(trim_and_sine, header_path, netlist, folder)
+            squarer = pool.submit(run_squarer, header, netlist, folder / "squarer")
+            output = pool.submit(run_output, header, netlist, folder / "output", vdd)
+            crossing = run_crossing(header, netlist, folder / "crossing")
+            params = parameters_from(squarer.result(), output.result(), crossing)
+            write_parameters(folder / "parameters.txt", params)
+            params = read_parameters(folder / "parameters.txt")
+
+            code, transistor_sine = reference.result()
+
+            # model: pulse trains and the same sine
+            pulses = {cf: pool.submit(model_pulse_error, cf, osdi, params, code, vdd, temp, folder)
+                      for cf in CREST_FACTORS}
+            model_sine = model_sine_average(osdi, params, code, vdd, temp, folder)
+            errors = {cf: job.result() for cf, job in pulses.items()}
+        except (SimulationError, trim.TrimError) as error:
+            print(f"model: {error}", file=sys.stderr)
+            pool.shutdown(cancel_futures=True)
+            return 1
+
+    print("source = cf figures and model_sine_na from the Verilog-A model, "
+          "transistor_sine_na from the extracted core")
+    for name in PARAMETERS:
+        print(f"param_{name} = {params[name]:.6g}")
+    print(f"trim_code = {code}")
+    for cf, error in errors.items():
+        print(f"cf{cf}_err_pct = {error:.4g}")
+    print(f"transistor_sine_na = {transistor_sine * 1e9:.6g}")
+    print(f"model_sine_na = {model_sine * 1e9:.6g}")
+    print(f"agree_pct = {error_pct(model_sine, transistor_sine):.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
