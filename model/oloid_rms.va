@@ -19,6 +19,7 @@ module oloid_rms(VDD, VSS, IIN, VREF, IOUT);
 
     // class-AB rectifier
     parameter real    iq          = 2e-12    from (0:inf);
+    parameter real    i_floor     = 50e-12   from (0:inf);
     parameter real    v_slope     = 0.02     from (0:inf);
     parameter real    tau_trip    = 50e-6    from (0:inf);
     parameter real    gain_neg    = 1.0      from (0:inf);
@@ -45,7 +46,7 @@ module oloid_rms(VDD, VSS, IIN, VREF, IOUT);
     // node scale of the trip integrator
     parameter real    g_scale     = 1e-9     from (0:inf);
 
-    real v_in, u, i_push, i_pull, i_rect, i_abs;
+    real v_in, u, i_rect, weight, i_abs;
     real i_filter, i_fb, ratio, log_ratio, err, i_sq, v_cap;
 
     analog begin
@@ -60,11 +61,13 @@ module oloid_rms(VDD, VSS, IIN, VREF, IOUT);
 
         // class-AB output pair, push x pull = iq^2
         u      = (v_in - V(trip)) / v_slope;
-        i_push = iq * limexp(u);
-        i_pull = iq * limexp(-u);
-        i_rect = i_push - i_pull;
-        i_abs  = i_push + gain_neg * i_pull;
+        i_rect = iq * (limexp(u) - limexp(-u));
         I(IIN, VREF) <+ i_rect;
+
+        // matched copies, the negative half with its own gain and the
+        // floor in quadrature
+        weight = 0.5 * (1 + tanh(i_rect / i_floor));
+        i_abs  = (weight + (1 - weight) * gain_neg) * sqrt(i_rect * i_rect + i_floor * i_floor);
 
         // filter output, exponential of the capacitor state
         v_cap    = n_slope * $vt;

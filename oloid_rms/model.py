@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from . import accuracy, trim
-from .spice import SimulationError, read_wrdata, run_deck
+from .spice import SimulationError, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "model" / "oloid_rms.va"
@@ -23,15 +23,17 @@ WORKERS = 3
 LEVEL = 1e-9
 HIGH_LEVEL = 10e-9
 RATIOS = {"r0p5": 0.5, "r2": 2.0, "r4": 4.0, "r10": 10.0}
-TAU_FREQUENCY = 10.0
-
-# crossing transient: +1 nA to -1 nA at EDGE_START
-EDGE_START = 50e-6
-EDGE = 1e-6
-CROSSING_STOP = 600e-6
-CROSSING_STEP = 1e-6
+# AC analysis from 0.1 Hz to INPUT_FREQUENCY by decades: the filter gain at
+# 0.1 Hz and 10 Hz, and the input admittance at 1 kHz, at the unit point and
+# at LOW_LEVEL
+AC_START = 0.1
+AC_POINTS = 5
+TAU_INDEX = 2
+INPUT_FREQUENCY = AC_START * 10 ** (AC_POINTS - 1)
+LOW_LEVEL = 0.3e-9
 
 # pulse trains on the model
+EDGE = 1e-6
 PULSE_PERIOD = 2e-3
 CREST_FACTORS = (1, 2, 3, 4, 10)
 PULSE_RMS = 1e-9
@@ -39,27 +41,14 @@ PULSE_HOLD = 1e-3
 PULSE_WINDOW = (50e-3, 70e-3)
 MODEL_STEP = 0.5e-6
 
-# name: unit, in the order of the parameter file
-PARAMETERS = {
-    "vref_level": "V",
-    "c_in":       "F",
-    "iq":         "A",
-    "v_slope":    "V",
-    "tau_trip":   "s",
-    "gain_neg":   "",
-    "gain_fb":    "",
-    "fb_decade":  "",
-    "err_r0p5":   "",
-    "err_r2":     "",
-    "err_r4":     "",
-    "err_r10":    "",
-    "tau":        "s",
-    "gain_out":   "",
-    "gain_fixed": "",
-    "gain_step":  "",
-    "i_leak":     "A",
-}
+# in the order of the parameter file
+PARAMETERS = (
+    "vref_level", "c_in", "iq", "i_floor", "v_slope", "tau_trip", "gain_neg", "gain_fb",
+    "fb_decade", "err_r0p5", "err_r2", "err_r4", "err_r10", "tau", "gain_out", "gain_fixed",
+    "gain_step", "i_leak",
+)
 
+SOURCE_RESISTANCE = 1e9
 SOURCE_CAPACITANCE = 0.5e-12
 
 
@@ -84,13 +73,15 @@ def open_top_text():
 
 def open_testbench(code):
     """The split converter: the filter input sinks ISQF, and the squarer output
-    is held at the filter input's level through ESQ, which measures ISQ."""
+    is held at the filter input's level through ESQ, which measures ISQ.
+    Both sources carry an AC signal, and neither reaches the other's
+    response while the loop is split."""
     lines = [
         "VDD   vdd 0 {vdd}",
         "IBIAS vdd ibias 5n",
         "RBIAS vdd ibias 100G",
         *accuracy.trim_sources(code),
-        "IDC  vref iin dc 0",
+        "IDC  vref iin dc 0 ac 1",
         "RSRC iin vref 1G",
         "CSRC iin vref 0.5p",
         "XDUT vdd 0 iin vref ibias iout t5 t4 t3 t2 t1 t0 isq_sq isq_lpf oloid_rms_open",
@@ -109,119 +100,119 @@ def open_deck(title, header, netlist, body, control):
 # ---------------------------------------------------------------------------
 # Operating points
 # ---------------------------------------------------------------------------
-# Each analysis solves its first point from scratch (about 6 s on the
-# extraction), and a DC sweep continues from its neighbour for the rest.
-SWEEP_STEP = 0.5e-9
-SWEEP_VALUES = ("isq", "iout", "vin", "vref")
+# Each point is solved from scratch (about 6 s on the extraction), because a
+# DC sweep that continues from its neighbour runs slower here.
+POINT = re.compile(r"^point (\w+) (\w+) = (\S+)$")
+POINT_VALUES = ("isq", "iout", "vin", "vref")
 
 
-def sweep_lines(source, start, stop, step, table):
-    return [
-        f"dc {source} {start:g} {stop:g} {step:g}",
-        "let isq = -i(esq)",
-        "let iout = i(vout)",
-        "let vin = v(iin) - v(vref)",
-        "let vlevel = v(vref)",
-        f"wrdata {table} isq iout vin vlevel",
+# name: input current, filter current, code; three runs side by side
+POINT_RUNS = [
+    {"unit":     (LEVEL, LEVEL, trim.NOMINAL_CODE),
+     "zero":     (0.0, LEVEL, trim.NOMINAL_CODE),
+     "r0p5":     (RATIOS["r0p5"] * LEVEL, LEVEL, trim.NOMINAL_CODE),
+     "r2":       (RATIOS["r2"] * LEVEL, LEVEL, trim.NOMINAL_CODE)},
+    {"negative": (-LEVEL, LEVEL, trim.NOMINAL_CODE),
+     "r4":       (RATIOS["r4"] * LEVEL, LEVEL, trim.NOMINAL_CODE),
+     "r10":      (RATIOS["r10"] * LEVEL, LEVEL, trim.NOMINAL_CODE),
+     "code_low": (LEVEL, LEVEL, trim.CODES[0])},
+    {"high":     (HIGH_LEVEL, HIGH_LEVEL, trim.NOMINAL_CODE)},
+]
+SETTINGS = {name: setting for run in POINT_RUNS for name, setting in run.items()}
+SQUARER_POINTS = ("unit", "negative", "zero", *RATIOS, "high")
+
+
+def setting_lines(input_current, filter_current, code, vdd):
+    lines = [f"alter idc dc={input_current:g}", f"alter isqf dc={filter_current:g}"]
+    return lines + [f"alter vt{k} dc={vdd * ((code >> k) & 1):g}" for k in range(trim.CODE_BITS)]
+
+
+def point_lines(name, input_current, filter_current, code, vdd):
+    lines = setting_lines(input_current, filter_current, code, vdd)
+    lines += [
+        "op",
+        "let p_isq = -i(esq)",
+        "let p_iout = i(vout)",
+        "let p_vin = v(iin) - v(vref)",
+        "let p_vref = v(vref)",
     ]
+    lines += [f"echo \"point {name} {value} = $&p_{value}\"" for value in POINT_VALUES]
+    return lines
 
 
-def read_sweep(path, wanted, step):
-    """{name: {value: number}} at the sweep values in wanted {name: sweep value}."""
-    data = read_wrdata(path, 2 * len(SWEEP_VALUES) - 1, least_rows=2)
-    scale = data[:, 0]
-    points = {}
-    for name, value in wanted.items():
-        row = int(np.argmin(np.abs(scale - value)))
-        if abs(scale[row] - value) > 1e-3 * abs(step):
-            raise ModelError(f"{path} has no point at {value:g}")
-        points[name] = {v: float(data[row, 2 * k + 1]) for k, v in enumerate(SWEEP_VALUES)}
-    return points
+def read_points(log, names):
+    """{point: {value: number}} from a run's log; every named point must be complete."""
+    found = {}
+    for line in log.splitlines():
+        if not line.startswith("point "):
+            continue
+        match = POINT.match(line.strip())
+        if not match:
+            raise ModelError(f"unparsed operating point line '{line.strip()}'")
+        try:
+            number = float(match.group(3))
+        except ValueError:
+            raise ModelError(f"unparsed operating point line '{line.strip()}'")
+        if not math.isfinite(number):
+            raise ModelError(f"non-finite operating point line '{line.strip()}'")
+        found.setdefault(match.group(1), {})[match.group(2)] = number
+    for name in names:
+        missing = [v for v in POINT_VALUES if v not in found.get(name, {})]
+        if missing:
+            raise ModelError(f"operating point {name} gave no {', '.join(missing)}")
+    return {name: found[name] for name in names}
 
 
-def squarer_points():
-    """Name, input and filter current of each point of the squarer sweep."""
-    points = [("unit", LEVEL, LEVEL), ("negative", -LEVEL, LEVEL), ("zero", 0.0, LEVEL)]
-    points += [(name, ratio * LEVEL, LEVEL) for name, ratio in RATIOS.items()]
-    return points
-
-
-def run_squarer(header, netlist, folder):
-    """Squarer output over the input at the unit filter level, then the
-    filter level raised to HIGH_LEVEL at an input of HIGH_LEVEL."""
-    top = max(i for _, i, _ in squarer_points())
-    control = [f"alter isqf dc={LEVEL:g}"]
-    control += sweep_lines("idc", -LEVEL, top, SWEEP_STEP, "input.dat")
-    control += [f"alter idc dc={HIGH_LEVEL:g}"]
-    control += sweep_lines("isqf", LEVEL, HIGH_LEVEL, HIGH_LEVEL - LEVEL, "level.dat")
-    folder = Path(folder)
-    run_deck(open_deck("model squarer points", header, netlist,
-                       open_testbench(trim.NOMINAL_CODE), "\n".join(control)),
-             folder, "squarer")
-    points = read_sweep(folder / "input.dat", {n: i for n, i, _ in squarer_points()}, SWEEP_STEP)
-    level = read_sweep(folder / "level.dat", {"high_input": LEVEL, "high": HIGH_LEVEL},
-                       HIGH_LEVEL - LEVEL)
-    points.update(level)
-    return points
-
-
-def run_output(header, netlist, folder, vdd):
-    """Output at the nominal code and with its one set bit cleared (code 0),
-    then the filter response at the unit point."""
-    msb = trim.CODE_BITS - 1
-    if trim.NOMINAL_CODE != 1 << msb:
-        raise ModelError(f"the code sweep expects the nominal code {trim.NOMINAL_CODE} to be the MSB alone")
-    control = [f"alter idc dc={LEVEL:g}", f"alter isqf dc={LEVEL:g}"]
-    control += sweep_lines(f"vt{msb}", vdd, 0, -vdd, "code.dat")
-    control += [
-        f"ac dec 1 {TAU_FREQUENCY / 100:g} {TAU_FREQUENCY:g}",
-        "let gain_ac = abs(i(vout))",
-        "let gain_low = gain_ac[0]",
-        "let gain_tau = gain_ac[2]",
-        "echo \"filter response = $&gain_low $&gain_tau\"",
-    ]
-    folder = Path(folder)
-    log = run_deck(open_deck("model output points", header, netlist,
+def run_points(points, header, netlist, folder, vdd, response=False):
+    """Operating points of the split converter, and with response the AC
+    analysis at the unit point."""
+    control = []
+    for name, setting in points.items():
+        control += point_lines(name, *setting, vdd)
+    if response:
+        control += setting_lines(LEVEL, LEVEL, trim.NOMINAL_CODE, vdd)
+        control += [
+            f"ac dec 1 {AC_START:g} {AC_START * 10 ** (AC_POINTS - 1):g}",
+            "let gain_ac = abs(i(vout))",
+            "let gain_low = gain_ac[0]",
+            f"let gain_tau = gain_ac[{TAU_INDEX}]",
+            "echo \"filter response = $&gain_low $&gain_tau\"",
+            "let zin = v(iin) - v(vref)",
+            f"let z_re = real(zin[{AC_POINTS - 1}])",
+            f"let z_im = imag(zin[{AC_POINTS - 1}])",
+            "echo \"input impedance unit = $&z_re $&z_im\"",
+            f"alter idc dc={LOW_LEVEL:g}",
+            f"ac lin 1 {INPUT_FREQUENCY:g} {INPUT_FREQUENCY:g}",
+            "let zin = v(iin) - v(vref)",
+            "let z_re = real(zin)",
+            "let z_im = imag(zin)",
+            "echo \"input impedance low = $&z_re $&z_im\"",
+        ]
+    log = run_deck(open_deck("model operating points", header, netlist,
                              open_testbench(trim.NOMINAL_CODE), "\n".join(control)),
-                   folder, "output")
-    points = read_sweep(folder / "code.dat", {"code_nominal": vdd, "code_low": 0.0}, vdd)
-    points["response"] = read_response(log)
-    return points
+                   folder, "points")
+    found = read_points(log, list(points))
+    if response:
+        found["response"] = read_numbers(log, "filter response", 2)
+        found["impedance"] = {level: complex(*read_numbers(log, f"input impedance {level}", 2))
+                              for level in ("unit", "low")}
+    return found
 
 
-def read_response(log):
-    found = re.findall(r"^filter response = (\S+) (\S+)\s*$", log, re.M)
+def read_numbers(log, label, count):
+    found = re.findall(rf"^{label} = (.*)$", log, re.M)
     if len(found) != 1:
-        raise ModelError("the filter response was not printed once")
+        raise ModelError(f"'{label}' was not printed once")
+    fields = found[0].split()
+    if len(fields) != count:
+        raise ModelError(f"'{label}' has {len(fields)} values, expected {count}")
     try:
-        return tuple(float(x) for x in found[0])
+        values = tuple(float(x) for x in fields)
     except ValueError:
-        raise ModelError(f"unparsed filter response {found[0]}")
-
-
-# ---------------------------------------------------------------------------
-# Crossing transient
-# ---------------------------------------------------------------------------
-def crossing_source():
-    end = EDGE_START + EDGE
-    return (f"ISIG vref iin dc 0 pwl(0 {LEVEL:g} {EDGE_START:g} {LEVEL:g} "
-            f"{end:g} {-LEVEL:g} {CROSSING_STOP:g} {-LEVEL:g})")
-
-
-def run_crossing(header, netlist, folder):
-    body = open_testbench(trim.NOMINAL_CODE).replace("IDC  vref iin dc 0", crossing_source())
-    control = "\n".join([
-        "save v(iin) v(vref) i(esq)",
-        f"tran {CROSSING_STEP:g} {CROSSING_STOP:g} 0 {CROSSING_STEP:g}",
-        "let vin = v(iin) - v(vref)",
-        "let isq = -i(esq)",
-        "wrdata crossing.dat vin isq",
-    ])
-    folder = Path(folder)
-    run_deck(open_deck("model crossing", header + "\n.options klu", netlist, body, control),
-             folder, "crossing")
-    data = read_wrdata(folder / "crossing.dat", 3)
-    return data[:, 0], data[:, 1], data[:, 3]
+        raise ModelError(f"unparsed {label} '{found[0]}'")
+    if not all(math.isfinite(x) for x in values):
+        raise ModelError(f"non-finite {label} '{found[0]}'")
+    return values
 
 
 # ---------------------------------------------------------------------------
@@ -243,10 +234,12 @@ def squarer_error(ratio, params):
 
 
 def rectified(input_current, params):
-    """Push plus pull current at DC, where the trip integrator holds IIN at VREF."""
-    iq = params["iq"]
-    u = math.asinh(input_current / (2 * iq))
-    return iq * math.exp(u) + params["gain_neg"] * iq * math.exp(-u)
+    """Squarer input at DC, where the trip integrator holds IIN at VREF and
+    the pair carries the whole input. The floor adds in quadrature, and the
+    negative half has its own gain."""
+    floor = params["i_floor"]
+    weight = 0.5 * (1 + math.tanh(input_current / floor))
+    return (weight + (1 - weight) * params["gain_neg"]) * math.hypot(input_current, floor)
 
 
 def static_squarer(input_current, filter_current, params):
@@ -254,11 +247,6 @@ def static_squarer(input_current, filter_current, params):
     absolute = rectified(input_current, params)
     feedback = params["gain_fb"] * (1 + params["fb_decade"] * math.log10(filter_current / 1e-9)) * filter_current
     return (1 + squarer_error(absolute / filter_current, params)) * absolute ** 2 / feedback
-
-
-def static_output(filter_current, code, params):
-    return (params["gain_out"] * (params["gain_fixed"] + code * params["gain_step"]) * filter_current
-            + params["i_leak"])
 
 
 # ---------------------------------------------------------------------------
@@ -275,21 +263,18 @@ def positive(value, what):
 
 
 def fit_squarer(points):
-    """gain_neg, iq, gain_fb, fb_decade and the error table, so that the static
-    model meets every squarer point."""
-    measured = {name: positive(points[name]["isq"], f"ISQ at point {name}")
-                for name, _, _ in squarer_points()}
-    measured["high"] = positive(points["high"]["isq"], "ISQ at point high")
-    where = {name: (i, f) for name, i, f in squarer_points()}
-    where["high"] = (HIGH_LEVEL, HIGH_LEVEL)
+    """gain_neg, i_floor, gain_fb, fb_decade and the error table, so that the
+    static model meets every squarer point."""
+    measured = {name: positive(points[name]["isq"], f"ISQ at point {name}") for name in SQUARER_POINTS}
+    where = {name: SETTINGS[name][:2] for name in SQUARER_POINTS}
 
-    params = {"iq": 1e-12, "gain_neg": 1.0, "gain_fb": 1.0, "fb_decade": 0.0}
+    params = {"i_floor": 10e-12, "gain_neg": 1.0, "gain_fb": 1.0, "fb_decade": 0.0}
     params.update({f"err_{name}": 0.0 for name in RATIOS})
     for _ in range(FIT_ROUNDS):
         ratio = {name: static_squarer(*where[name], params) / measured[name] for name in measured}
         params["gain_neg"] /= math.sqrt(ratio["negative"])
         params["gain_fb"] *= ratio["unit"]
-        params["iq"] /= math.sqrt(ratio["zero"])
+        params["i_floor"] /= math.sqrt(ratio["zero"])
         params["fb_decade"] = (1 + params["fb_decade"]) * ratio["high"] - 1
         for name in RATIOS:
             params[f"err_{name}"] = (1 + params[f"err_{name}"]) / ratio[name] - 1
@@ -301,71 +286,66 @@ def fit_squarer(points):
 def fit_tau(response):
     low, at_frequency = (positive(float(x), "filter response") for x in response)
     if at_frequency >= low:
-        raise ModelError(f"filter response {at_frequency} at {TAU_FREQUENCY} Hz is not below {low}")
-    return math.sqrt((low / at_frequency) ** 2 - 1) / (2 * math.pi * TAU_FREQUENCY)
+        raise ModelError(f"filter response {at_frequency} is not below {low}")
+    return math.sqrt((low / at_frequency) ** 2 - 1) / (2 * math.pi * AC_START * 10 ** TAU_INDEX)
 
 
 def fit_output(points):
     """Pin current = gain_out (gain_fixed + code gain_step) I_filter + i_leak.
     The trim law takes its shape from codes 0 and 32 and is scaled to the
     designed gain at the nominal code, so gain_out is the mirror gain there."""
-    unit = positive(points["high_input"]["iout"], "output at the unit filter level")
+    unit = positive(points["unit"]["iout"], "output at the unit filter level")
     high = positive(points["high"]["iout"], "output at the high filter level")
-    nominal_code = positive(points["code_nominal"]["iout"], f"output at code {trim.NOMINAL_CODE}")
     low_code = positive(points["code_low"]["iout"], "output at code 0")
     slope = (high - unit) / (HIGH_LEVEL - LEVEL)
     leak = unit - slope * LEVEL
     fixed = (low_code - leak) / LEVEL
-    step = (nominal_code - low_code) / (trim.NOMINAL_CODE * LEVEL)
+    step = (unit - low_code) / (trim.NOMINAL_CODE * LEVEL)
     scale = trim.gain_law(trim.NOMINAL_CODE) / (fixed + trim.NOMINAL_CODE * step)
     return {"gain_out": slope / trim.gain_law(trim.NOMINAL_CODE),
             "gain_fixed": fixed * scale, "gain_step": step * scale, "i_leak": leak}
 
 
-def fit_crossing(time, input_voltage, iq):
-    """Dead band, node capacitance and trip integrator time from the reversal
-    of +1 nA to -1 nA.
+def fit_input(unit, low):
+    """c_in, iq, v_slope and tau_trip from the input impedance at 1 kHz at
+    the unit point and at LOW_LEVEL.
 
-    The node swings by the dead band 2 v_slope asinh(I / 2 iq) while the
-    input current charges it, and then returns to VREF with tau_trip, which
-    is the area under the return over the swing."""
-    before = input_voltage[time < EDGE_START]
-    after = time >= EDGE_START
-    if len(before) < 2 or after.sum() < 10:
-        raise ModelError("the crossing record does not span the edge")
-    level = float(np.mean(before))
-    swing_wave = level - input_voltage[after]
-    peak = int(np.argmax(swing_wave))
-    swing = float(swing_wave[peak])
-    if swing <= 0:
-        raise ModelError("IIN did not move at the edge")
-    t_after = time[after]
-    t_peak = float(t_after[peak] - EDGE_START)
-    if peak >= len(t_after) - 10:
-        raise ModelError("IIN had not turned back before the end of the crossing record")
+    Without the source's 1 GOhm and 0.5 pF, the model's admittance is
+    j w c_in + g (1 + 1 / (j w tau_trip)), and the pair's conductance
+    g = sqrt(I^2 + 4 iq^2) / v_slope falls with the level."""
+    omega = 2 * math.pi * INPUT_FREQUENCY
+    source = complex(1 / SOURCE_RESISTANCE, omega * SOURCE_CAPACITANCE)
+    if unit == 0 or low == 0:
+        raise ModelError("zero input impedance")
+    y_unit, y_low = 1 / unit - source, 1 / low - source
+    if not 0 < y_low.real < y_unit.real:
+        raise ModelError(f"input conductance {y_low.real:g} S at {LOW_LEVEL:g} A and {y_unit.real:g} S "
+                         f"at {LEVEL:g} A do not fall with the level")
 
-    v_slope = swing / (2 * math.asinh(LEVEL / (2 * iq)))
-    c_in = max(LEVEL * t_peak / swing - SOURCE_CAPACITANCE, 0.0)
+    v_slope = math.sqrt((LEVEL ** 2 - LOW_LEVEL ** 2) / (y_unit.real ** 2 - y_low.real ** 2))
+    quiescent = (y_unit.real * v_slope) ** 2 - LEVEL ** 2
+    if quiescent <= 0:
+        raise ModelError(f"input conductance falls faster than the level ({y_low.real:g} S at {LOW_LEVEL:g} A, "
+                         f"{y_unit.real:g} S at {LEVEL:g} A)")
+    iq = math.sqrt(quiescent) / 2
 
-    tail = swing_wave[peak:]
-    area = float(np.trapezoid(tail, t_after[peak:]))
-    span = float(t_after[-1] - t_after[peak])
-    tau_trip = area / swing
-    # the record cuts the tail off at span
-    for _ in range(50):
-        tau_trip = area / swing / (1 - math.exp(-span / tau_trip))
-    return {"v_slope": v_slope, "c_in": c_in, "tau_trip": tau_trip}, {"swing": swing, "t_peak": t_peak}
+    # Im Y = w c_in - g / (w tau_trip) at both levels gives c_in, which is
+    # held at zero or above; tau_trip then meets the unit point exactly.
+    capacitance = (y_unit.imag * y_low.real - y_low.imag * y_unit.real) / (omega * (y_low.real - y_unit.real))
+    capacitance = max(capacitance, 0.0)
+    reactive = omega * capacitance - y_unit.imag
+    if reactive <= 0:
+        raise ModelError(f"the input admittance {y_unit:g} shows no trip integrator")
+    tau_trip = y_unit.real / (omega * reactive)
+    return {"c_in": capacitance, "iq": iq, "v_slope": v_slope, "tau_trip": tau_trip}
 
 
-def parameters_from(squarer, output, crossing):
-    points = dict(squarer)
-    points.update(output)
+def parameters_from(points):
     params = {"vref_level": positive(points["unit"]["vref"], "VREF level")}
+    params.update(fit_input(points["impedance"]["unit"], points["impedance"]["low"]))
     params.update(fit_squarer(points))
     params["tau"] = fit_tau(points["response"])
     params.update(fit_output(points))
-    crossing_params, _ = fit_crossing(*crossing, params["iq"])
-    params.update(crossing_params)
     return {name: params[name] for name in PARAMETERS}
 
 
@@ -414,7 +394,7 @@ def compile_model(folder):
     """OpenVAF build of the model into folder; returns the .osdi path."""
     if shutil.which("openvaf") is None:
         raise ModelError("openvaf is not on PATH")
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     target = folder / "oloid_rms.osdi"
     result = subprocess.run(["openvaf", str(SOURCE), "-o", str(target)],
@@ -574,10 +554,13 @@ def main():
 
             # transistors: trim and sine beside the block points
             reference = pool.submit(trim_and_sine, header_path, netlist, folder)
-            squarer = pool.submit(run_squarer, header, netlist, folder / "squarer")
-            output = pool.submit(run_output, header, netlist, folder / "output", vdd)
-            crossing = run_crossing(header, netlist, folder / "crossing")
-            params = parameters_from(squarer.result(), output.result(), crossing)
+            runs = [pool.submit(run_points, points, header, netlist, folder / f"points_{k}", vdd,
+                                response=(k == len(POINT_RUNS) - 1))
+                    for k, points in enumerate(POINT_RUNS)]
+            points = {}
+            for run in runs:
+                points.update(run.result())
+            params = parameters_from(points)
             write_parameters(folder / "parameters.txt", params)
             params = read_parameters(folder / "parameters.txt")
 
@@ -593,8 +576,8 @@ def main():
             pool.shutdown(cancel_futures=True)
             return 1
 
-    print("source = cf figures and model_sine_na from the Verilog-A model, "
-          "transistor_sine_na from the extracted core")
+    print("The cf figures and model_sine_na come from the Verilog-A model, "
+          "transistor_sine_na from the extracted core.")
     for name in PARAMETERS:
         print(f"param_{name} = {params[name]:.6g}")
     print(f"trim_code = {code}")

@@ -63,60 +63,63 @@ def test_missing_or_garbled_average_fails(log):
         model.read_average(log, "case")
 
 
-def test_missing_filter_response_fails():
+def test_numbers_are_read_once():
+    assert model.read_numbers("filter response = 1.01 0.79\n", "filter response", 2) == (1.01, 0.79)
+
+
+@pytest.mark.parametrize("log", ["filter response = \n", "filter response = 1.01\n",
+                                 "filter response = 1.01 x\n", "",
+                                 "filter response = 1 1\nfilter response = 1 1\n"])
+def test_missing_or_garbled_numbers_fail(log):
     with pytest.raises(model.ModelError):
-        model.read_response("filter response = \n")
+        model.read_numbers(log, "filter response", 2)
 
 
-def write_sweep(path, rows):
-    lines = []
-    for scale, *values in rows:
-        lines.append(" ".join(f"{x:.6e}" for v in values for x in (scale, v)))
-    path.write_text("\n".join(lines) + "\n")
+def point_log(points):
+    return "\n".join(f"point {name} {value} = {number}" for name, values in points.items()
+                     for value, number in values.items())
 
 
-def test_sweep_points_are_picked_by_value(tmp_path):
-    table = tmp_path / "sweep.dat"
-    write_sweep(table, [(k * 0.5e-9, 1e-9 * k, 2e-9, 1e-3, 0.4) for k in range(-2, 21)])
-    points = model.read_sweep(table, {"unit": 1e-9, "ten": 10e-9}, 0.5e-9)
-    assert points["unit"]["isq"] == pytest.approx(2e-9)
-    assert points["ten"]["isq"] == pytest.approx(20e-9)
+COMPLETE = {"isq": 1e-9, "iout": 1.01e-9, "vin": 2e-4, "vref": 0.38}
 
 
-def test_sweep_without_the_wanted_point_fails(tmp_path):
-    table = tmp_path / "sweep.dat"
-    write_sweep(table, [(k * 1e-9, 1e-9, 2e-9, 1e-3, 0.4) for k in range(12)])
+def test_points_are_read_by_name():
+    log = "noise\n" + point_log({"unit": COMPLETE, "zero": dict(COMPLETE, isq=2e-11)})
+    points = model.read_points(log, ["unit", "zero"])
+    assert points["zero"]["isq"] == pytest.approx(2e-11)
+    assert points["unit"]["iout"] == pytest.approx(1.01e-9)
+
+
+def test_incomplete_point_fails():
+    partial = {k: v for k, v in COMPLETE.items() if k != "isq"}
+    with pytest.raises(SimulationError, match="zero"):
+        model.read_points(point_log({"unit": COMPLETE, "zero": partial}), ["unit", "zero"])
+
+
+@pytest.mark.parametrize("number", ["1e-9x", "nan", ""])
+def test_garbled_point_fails(number):
+    log = point_log({"unit": COMPLETE}) + f"\npoint unit isq = {number}"
     with pytest.raises(SimulationError):
-        model.read_sweep(table, {"half": 0.5e-9}, 1e-9)
-
-
-def test_garbled_sweep_fails(tmp_path):
-    table = tmp_path / "sweep.dat"
-    table.write_text("1e-9 2e-9 1e-9 oops\n" * 12)
-    with pytest.raises(SimulationError):
-        model.read_sweep(table, {"unit": 1e-9}, 1e-9)
+        model.read_points(log, ["unit"])
 
 
 # ---------------------------------------------------------------------------
 # Fits
 # ---------------------------------------------------------------------------
-KNOWN = {"iq": 50e-12, "gain_neg": 0.97, "gain_fb": 1.04, "fb_decade": 0.01,
+KNOWN = {"i_floor": 60e-12, "gain_neg": 0.97, "gain_fb": 1.04, "fb_decade": 0.01,
          "err_r0p5": 0.05, "err_r2": -0.01, "err_r4": -0.02, "err_r10": -0.06}
 
 
 def test_squarer_fit_recovers_known_parameters():
-    points = {}
-    for name, input_current, filter_current in model.squarer_points():
-        points[name] = {"isq": model.static_squarer(input_current, filter_current, KNOWN)}
-    points["high"] = {"isq": model.static_squarer(model.HIGH_LEVEL, model.HIGH_LEVEL, KNOWN)}
+    points = {name: {"isq": model.static_squarer(*model.SETTINGS[name][:2], KNOWN)}
+              for name in model.SQUARER_POINTS}
     fitted = model.fit_squarer(points)
     for name, value in KNOWN.items():
         assert fitted[name] == pytest.approx(value, rel=1e-4, abs=1e-6), name
 
 
 def test_squarer_fit_rejects_a_reversed_output():
-    points = {name: {"isq": 1e-9} for name, _, _ in model.squarer_points()}
-    points["high"] = {"isq": 10e-9}
+    points = {name: {"isq": 1e-9} for name in model.SQUARER_POINTS}
     points["zero"] = {"isq": -1e-12}
     with pytest.raises(model.ModelError):
         model.fit_squarer(points)
@@ -124,7 +127,8 @@ def test_squarer_fit_rejects_a_reversed_output():
 
 def test_tau_of_a_first_order_response():
     tau = 11e-3
-    at_frequency = 1 / math.sqrt(1 + (2 * math.pi * model.TAU_FREQUENCY * tau) ** 2)
+    frequency = model.AC_START * 10 ** model.TAU_INDEX
+    at_frequency = 1 / math.sqrt(1 + (2 * math.pi * frequency * tau) ** 2)
     assert model.fit_tau((1.0, at_frequency)) == pytest.approx(tau, rel=1e-9)
     with pytest.raises(model.ModelError):
         model.fit_tau((1.0, 1.2))
@@ -136,9 +140,8 @@ def test_output_fit_recovers_law_and_leak():
     def pin(code, level):
         return gain_out * (0.70 + code * 0.6 / 63) * level + leak
 
-    points = {"high_input": {"iout": pin(32, model.LEVEL)},
+    points = {"unit": {"iout": pin(32, model.LEVEL)},
               "high": {"iout": pin(32, model.HIGH_LEVEL)},
-              "code_nominal": {"iout": pin(32, model.LEVEL)},
               "code_low": {"iout": pin(0, model.LEVEL)}}
     fitted = model.fit_output(points)
     assert fitted["i_leak"] == pytest.approx(leak, rel=1e-6)
@@ -147,24 +150,33 @@ def test_output_fit_recovers_law_and_leak():
     assert fitted["gain_step"] == pytest.approx(0.6 / 63, rel=1e-9)
 
 
-def test_crossing_fit_of_an_exponential_return():
-    time = np.arange(0, 2e-3, 1e-6)
-    t_peak, swing, tau_trip = 40e-6, 80e-3, 150e-6
-    after = time - model.EDGE_START
-    voltage = np.where(after < 0, 0.0,
-                       np.where(after < t_peak, -swing * after / t_peak,
-                                -swing * np.exp(-(after - t_peak) / tau_trip)))
-    fitted, seen = model.fit_crossing(time, voltage, 50e-12)
-    assert seen["swing"] == pytest.approx(swing)
-    assert fitted["tau_trip"] == pytest.approx(tau_trip, rel=0.02)
-    assert fitted["v_slope"] == pytest.approx(swing / (2 * math.asinh(1e-9 / 100e-12)))
-    assert fitted["c_in"] == pytest.approx(1e-9 * t_peak / swing - 0.5e-12, rel=0.03)
+def impedance_of(c_in, iq, v_slope, tau_trip, level):
+    omega = 2 * math.pi * model.INPUT_FREQUENCY
+    conductance = math.sqrt(level ** 2 + 4 * iq ** 2) / v_slope
+    admittance = (complex(conductance, omega * c_in) + conductance / (1j * omega * tau_trip)
+                  + complex(1 / model.SOURCE_RESISTANCE, omega * model.SOURCE_CAPACITANCE))
+    return 1 / admittance
 
 
-def test_crossing_that_never_moves_fails():
-    time = np.arange(0, 600e-6, 1e-6)
+def test_input_fit_recovers_a_known_admittance():
+    known = {"c_in": 0.15e-12, "iq": 80e-12, "v_slope": 15e-3, "tau_trip": 120e-6}
+    fitted = model.fit_input(impedance_of(*known.values(), model.LEVEL),
+                             impedance_of(*known.values(), model.LOW_LEVEL))
+    for name, value in known.items():
+        assert fitted[name] == pytest.approx(value, rel=1e-6), name
+
+
+def test_input_without_integrator_fails():
+    # a negative tau_trip stands for a capacitive return instead of the integrator's
     with pytest.raises(model.ModelError):
-        model.fit_crossing(time, np.zeros_like(time), 50e-12)
+        model.fit_input(impedance_of(0.15e-12, 80e-12, 15e-3, -1e-3, model.LEVEL),
+                        impedance_of(0.15e-12, 80e-12, 15e-3, -1e-3, model.LOW_LEVEL))
+
+
+def test_input_conductance_rising_at_low_level_fails():
+    with pytest.raises(model.ModelError):
+        model.fit_input(impedance_of(0.15e-12, 80e-12, 15e-3, 120e-6, model.LOW_LEVEL),
+                        impedance_of(0.15e-12, 80e-12, 15e-3, 120e-6, model.LEVEL))
 
 
 # ---------------------------------------------------------------------------
