@@ -163,16 +163,18 @@ def read_points(log, names):
     return {name: found[name] for name in names}
 
 
-def run_points(points, header, netlist, folder, vdd, response=False):
+def run_points(points, header, netlist, folder, vdd, response=False, scale=1.0):
     """Operating points of the split converter, and with response the AC
-    analysis at the unit point."""
+    analysis at the unit point and at LOW_LEVEL. Every current is scaled by
+    scale, and each point keeps the input and filter currents it ran at."""
     control = []
-    for name, setting in points.items():
-        control += point_lines(name, *setting, vdd)
+    for name, (input_current, filter_current, code) in points.items():
+        control += point_lines(name, scale * input_current, scale * filter_current, code, vdd)
+    levels = {"unit": scale * LEVEL, "low": scale * LOW_LEVEL}
     if response:
-        control += setting_lines(LEVEL, LEVEL, trim.NOMINAL_CODE, vdd)
+        control += setting_lines(levels["unit"], levels["unit"], trim.NOMINAL_CODE, vdd)
         control += [
-            f"ac dec 1 {AC_START:g} {AC_START * 10 ** (AC_POINTS - 1):g}",
+            f"ac dec 1 {AC_START:g} {INPUT_FREQUENCY:g}",
             "let gain_ac = abs(i(vout))",
             "let gain_low = gain_ac[0]",
             f"let gain_tau = gain_ac[{TAU_INDEX}]",
@@ -181,7 +183,7 @@ def run_points(points, header, netlist, folder, vdd, response=False):
             f"let z_re = real(zin[{AC_POINTS - 1}])",
             f"let z_im = imag(zin[{AC_POINTS - 1}])",
             "echo \"input impedance unit = $&z_re $&z_im\"",
-            f"alter idc dc={LOW_LEVEL:g}",
+            f"alter idc dc={levels['low']:g}",
             f"ac lin 1 {INPUT_FREQUENCY:g} {INPUT_FREQUENCY:g}",
             "let zin = v(iin) - v(vref)",
             "let z_re = real(zin)",
@@ -192,10 +194,43 @@ def run_points(points, header, netlist, folder, vdd, response=False):
                              open_testbench(trim.NOMINAL_CODE), "\n".join(control)),
                    folder, "points")
     found = read_points(log, list(points))
+    for name, (input_current, filter_current, _) in points.items():
+        found[name].update(input=scale * input_current, filter=scale * filter_current)
     if response:
         found["response"] = read_numbers(log, "filter response", 2)
-        found["impedance"] = {level: complex(*read_numbers(log, f"input impedance {level}", 2))
-                              for level in ("unit", "low")}
+        found["impedance"] = {level: (levels[level], complex(*read_numbers(log, f"input impedance {level}", 2)))
+                              for level in levels}
+    return found
+
+
+# Some points fail from scratch at gmin 1e-15 at tt and ss_cold and converge
+# a few percent away, so a failed run is repeated point by point at these
+# scales of every current.
+NUDGES = (1.0, 1.03, 0.97)
+
+
+def run_nudged(points, header, netlist, folder, vdd, response=False):
+    failures = []
+    for scale in NUDGES:
+        try:
+            return run_points(points, header, netlist, Path(folder) / f"scale_{scale:g}", vdd,
+                              response, scale)
+        except SimulationError as error:
+            failures.append(f"scale {scale:g}: {error}")
+    raise ModelError("; ".join(failures))
+
+
+def run_robust(points, header, netlist, folder, vdd, response=False):
+    """One run of every point, or, when it fails, each point on its own."""
+    try:
+        return run_points(points, header, netlist, folder, vdd, response)
+    except SimulationError:
+        pass
+    found = {}
+    for name, setting in points.items():
+        found.update(run_nudged({name: setting}, header, netlist, Path(folder) / name, vdd))
+    if response:
+        found.update(run_nudged({}, header, netlist, Path(folder) / "ac", vdd, response=True))
     return found
 
 
@@ -266,7 +301,7 @@ def fit_squarer(points):
     """gain_neg, i_floor, gain_fb, fb_decade and the error table, so that the
     static model meets every squarer point."""
     measured = {name: positive(points[name]["isq"], f"ISQ at point {name}") for name in SQUARER_POINTS}
-    where = {name: SETTINGS[name][:2] for name in SQUARER_POINTS}
+    where = {name: (points[name]["input"], points[name]["filter"]) for name in SQUARER_POINTS}
 
     params = {"i_floor": 10e-12, "gain_neg": 1.0, "gain_fb": 1.0, "fb_decade": 0.0}
     params.update({f"err_{name}": 0.0 for name in RATIOS})
@@ -297,10 +332,11 @@ def fit_output(points):
     unit = positive(points["unit"]["iout"], "output at the unit filter level")
     high = positive(points["high"]["iout"], "output at the high filter level")
     low_code = positive(points["code_low"]["iout"], "output at code 0")
-    slope = (high - unit) / (HIGH_LEVEL - LEVEL)
-    leak = unit - slope * LEVEL
-    fixed = (low_code - leak) / LEVEL
-    step = (unit - low_code) / (trim.NOMINAL_CODE * LEVEL)
+    level, high_level, low_code_level = (points[name]["filter"] for name in ("unit", "high", "code_low"))
+    slope = (high - unit) / (high_level - level)
+    leak = unit - slope * level
+    fixed = (low_code - leak) / low_code_level
+    step = ((unit - leak) / level - fixed) / trim.NOMINAL_CODE
     scale = trim.gain_law(trim.NOMINAL_CODE) / (fixed + trim.NOMINAL_CODE * step)
     return {"gain_out": slope / trim.gain_law(trim.NOMINAL_CODE),
             "gain_fixed": fixed * scale, "gain_step": step * scale, "i_leak": leak}
@@ -308,25 +344,26 @@ def fit_output(points):
 
 def fit_input(unit, low):
     """c_in, iq, v_slope and tau_trip from the input impedance at 1 kHz at
-    the unit point and at LOW_LEVEL.
+    the unit point and at LOW_LEVEL, each given as (level, impedance).
 
     Without the source's 1 GOhm and 0.5 pF, the model's admittance is
     j w c_in + g (1 + 1 / (j w tau_trip)), and the pair's conductance
     g = sqrt(I^2 + 4 iq^2) / v_slope falls with the level."""
+    (level, unit), (low_level, low) = unit, low
     omega = 2 * math.pi * INPUT_FREQUENCY
     source = complex(1 / SOURCE_RESISTANCE, omega * SOURCE_CAPACITANCE)
     if unit == 0 or low == 0:
         raise ModelError("zero input impedance")
     y_unit, y_low = 1 / unit - source, 1 / low - source
     if not 0 < y_low.real < y_unit.real:
-        raise ModelError(f"input conductance {y_low.real:g} S at {LOW_LEVEL:g} A and {y_unit.real:g} S "
-                         f"at {LEVEL:g} A do not fall with the level")
+        raise ModelError(f"input conductance {y_low.real:g} S at {low_level:g} A and {y_unit.real:g} S "
+                         f"at {level:g} A do not fall with the level")
 
-    v_slope = math.sqrt((LEVEL ** 2 - LOW_LEVEL ** 2) / (y_unit.real ** 2 - y_low.real ** 2))
-    quiescent = (y_unit.real * v_slope) ** 2 - LEVEL ** 2
+    v_slope = math.sqrt((level ** 2 - low_level ** 2) / (y_unit.real ** 2 - y_low.real ** 2))
+    quiescent = (y_unit.real * v_slope) ** 2 - level ** 2
     if quiescent <= 0:
-        raise ModelError(f"input conductance falls faster than the level ({y_low.real:g} S at {LOW_LEVEL:g} A, "
-                         f"{y_unit.real:g} S at {LEVEL:g} A)")
+        raise ModelError(f"input conductance falls faster than the level ({y_low.real:g} S at {low_level:g} A, "
+                         f"{y_unit.real:g} S at {level:g} A)")
     iq = math.sqrt(quiescent) / 2
 
     # Im Y = w c_in - g / (w tau_trip) at both levels gives c_in, which is
@@ -554,7 +591,7 @@ def main():
 
             # transistors: trim and sine beside the block points
             reference = pool.submit(trim_and_sine, header_path, netlist, folder)
-            runs = [pool.submit(run_points, points, header, netlist, folder / f"points_{k}", vdd,
+            runs = [pool.submit(run_robust, points, header, netlist, folder / f"points_{k}", vdd,
                                 response=(k == len(POINT_RUNS) - 1))
                     for k, points in enumerate(POINT_RUNS)]
             points = {}

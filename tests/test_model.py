@@ -111,16 +111,20 @@ KNOWN = {"i_floor": 60e-12, "gain_neg": 0.97, "gain_fb": 1.04, "fb_decade": 0.01
 
 
 def test_squarer_fit_recovers_known_parameters():
-    points = {name: {"isq": model.static_squarer(*model.SETTINGS[name][:2], KNOWN)}
-              for name in model.SQUARER_POINTS}
+    points = {}
+    for name in model.SQUARER_POINTS:
+        input_current, filter_current, _ = model.SETTINGS[name]
+        points[name] = {"isq": model.static_squarer(input_current, filter_current, KNOWN),
+                        "input": input_current, "filter": filter_current}
     fitted = model.fit_squarer(points)
     for name, value in KNOWN.items():
         assert fitted[name] == pytest.approx(value, rel=1e-4, abs=1e-6), name
 
 
 def test_squarer_fit_rejects_a_reversed_output():
-    points = {name: {"isq": 1e-9} for name in model.SQUARER_POINTS}
-    points["zero"] = {"isq": -1e-12}
+    points = {name: {"isq": 1e-9, "input": model.SETTINGS[name][0], "filter": model.SETTINGS[name][1]}
+              for name in model.SQUARER_POINTS}
+    points["zero"]["isq"] = -1e-12
     with pytest.raises(model.ModelError):
         model.fit_squarer(points)
 
@@ -140,9 +144,10 @@ def test_output_fit_recovers_law_and_leak():
     def pin(code, level):
         return gain_out * (0.70 + code * 0.6 / 63) * level + leak
 
-    points = {"unit": {"iout": pin(32, model.LEVEL)},
-              "high": {"iout": pin(32, model.HIGH_LEVEL)},
-              "code_low": {"iout": pin(0, model.LEVEL)}}
+    # the code point nudged by 3%, as a retried point would be
+    points = {"unit": {"iout": pin(32, model.LEVEL), "filter": model.LEVEL},
+              "high": {"iout": pin(32, model.HIGH_LEVEL), "filter": model.HIGH_LEVEL},
+              "code_low": {"iout": pin(0, 1.03 * model.LEVEL), "filter": 1.03 * model.LEVEL}}
     fitted = model.fit_output(points)
     assert fitted["i_leak"] == pytest.approx(leak, rel=1e-6)
     assert fitted["gain_out"] == pytest.approx(gain_out, rel=1e-9)
@@ -160,8 +165,8 @@ def impedance_of(c_in, iq, v_slope, tau_trip, level):
 
 def test_input_fit_recovers_a_known_admittance():
     known = {"c_in": 0.15e-12, "iq": 80e-12, "v_slope": 15e-3, "tau_trip": 120e-6}
-    fitted = model.fit_input(impedance_of(*known.values(), model.LEVEL),
-                             impedance_of(*known.values(), model.LOW_LEVEL))
+    fitted = model.fit_input((model.LEVEL, impedance_of(*known.values(), model.LEVEL)),
+                             (model.LOW_LEVEL, impedance_of(*known.values(), model.LOW_LEVEL)))
     for name, value in known.items():
         assert fitted[name] == pytest.approx(value, rel=1e-6), name
 
@@ -169,14 +174,14 @@ def test_input_fit_recovers_a_known_admittance():
 def test_input_without_integrator_fails():
     # a negative tau_trip stands for a capacitive return instead of the integrator's
     with pytest.raises(model.ModelError):
-        model.fit_input(impedance_of(0.15e-12, 80e-12, 15e-3, -1e-3, model.LEVEL),
-                        impedance_of(0.15e-12, 80e-12, 15e-3, -1e-3, model.LOW_LEVEL))
+        model.fit_input((model.LEVEL, impedance_of(0.15e-12, 80e-12, 15e-3, -1e-3, model.LEVEL)),
+                        (model.LOW_LEVEL, impedance_of(0.15e-12, 80e-12, 15e-3, -1e-3, model.LOW_LEVEL)))
 
 
 def test_input_conductance_rising_at_low_level_fails():
     with pytest.raises(model.ModelError):
-        model.fit_input(impedance_of(0.15e-12, 80e-12, 15e-3, 120e-6, model.LOW_LEVEL),
-                        impedance_of(0.15e-12, 80e-12, 15e-3, 120e-6, model.LEVEL))
+        model.fit_input((model.LEVEL, impedance_of(0.15e-12, 80e-12, 15e-3, 120e-6, model.LOW_LEVEL)),
+                        (model.LOW_LEVEL, impedance_of(0.15e-12, 80e-12, 15e-3, 120e-6, model.LEVEL)))
 
 
 # ---------------------------------------------------------------------------
@@ -215,3 +220,32 @@ def test_model_card_carries_every_parameter():
     assert card.startswith(".model oloid oloid_rms code=33 ")
     for name in model.PARAMETERS:
         assert f" {name}=" in card
+
+
+# ---------------------------------------------------------------------------
+# Retried points
+# ---------------------------------------------------------------------------
+def test_failed_run_is_repeated_point_by_point(monkeypatch, tmp_path):
+    calls = []
+
+    def fake_run(points, header, netlist, folder, vdd, response=False, scale=1.0):
+        calls.append((tuple(points), scale))
+        if "unit" in points and scale == 1.0:
+            raise SimulationError("no operating point")
+        return {name: {"input": scale * setting[0]} for name, setting in points.items()}
+
+    monkeypatch.setattr(model, "run_points", fake_run)
+    points = {"unit": model.SETTINGS["unit"], "zero": model.SETTINGS["zero"]}
+    found = model.run_robust(points, "", "", tmp_path, 1.8)
+    assert found["unit"]["input"] == pytest.approx(1.03 * model.LEVEL)
+    assert found["zero"]["input"] == 0.0
+    assert calls[0] == (("unit", "zero"), 1.0)
+
+
+def test_point_that_never_converges_fails(monkeypatch, tmp_path):
+    def fake_run(*args, **kwargs):
+        raise SimulationError("no operating point")
+
+    monkeypatch.setattr(model, "run_points", fake_run)
+    with pytest.raises(model.ModelError, match="scale 0.97"):
+        model.run_robust({"unit": model.SETTINGS["unit"]}, "", "", tmp_path, 1.8)

@@ -106,12 +106,14 @@ The following targets serve design work and longer records outside CI.
 | `make mismatch` | each block's share of sigma(G) from 1 mV threshold sensitivities, at ss_cold |
 | `make supply-blocks` | the squarer current shift with the ripple on one block's supply at a time |
 | `make crossings` | each block's shortest bench at the crossings of the ranges |
+| `make model` | compiles the Verilog-A model with OpenVAF into build/model/oloid_rms.osdi |
 
 ## 3 Tools
 
-The project needs ngspice (45 is used here), Python 3.11 with the packages of
-requirements.txt (gdstk 1.0.3 draws the layout; the tool notes name 1.0.2,
-and 1.0.3 is the version the Python registry serves), and `signoff`, the
+The project needs ngspice (45 is used here), OpenVAF (the OpenVAF-reloaded
+build installed on the machine) for the Verilog-A model, Python 3.11 with
+the packages of requirements.txt (gdstk 1.0.3 draws the layout; the tool
+notes name 1.0.2, and 1.0.3 is the version the Python registry serves), and `signoff`, the
 sign-off command installed on the machine, which runs Magic, KLayout and
 netgen on the drawn core. `signoff run` judges every row of the
 specification at every corner and closes with its verdict. Only a last line
@@ -134,7 +136,59 @@ in this order.
 | IOUT | output | 0.3 to 13 nA | RMS current into a load between 0.2 V and VDD - 0.6 V |
 | TRIM5..TRIM0 | input | CMOS | gain code, G = 0.70 + code x 0.60/63, nominal 32 |
 
-## 5 Repository
+## 5 Model
+
+model/oloid_rms.va is a continuous-time Verilog-A model of the whole
+converter with the pins VDD, VSS, IIN, VREF and IOUT, and the trim code as
+its parameter `code`. It carries the long records, and the model bench
+(`python3 -m oloid_rms.model`, run by signoff once a corner) gives it its
+parameters from the extracted core at the same corner. The model is written
+as the following equations.
+
+| Block | Equation |
+|---|---|
+| Input node | C_in dV/dt on V = V(IIN) - V(VREF), VREF held at vref_level |
+| Trip integrator | tau_trip dV_t/dt = -V, so that IIN sits at VREF at DC |
+| Class-AB pair | I_r = 2 iq sinh((V - V_t) / v_slope), drawn from IIN |
+| Matched copies | I_abs = sqrt(I_r^2 + i_floor^2), times gain_neg on the negative half |
+| Squarer/divider | I_sq = (1 + err(I_abs / I_f)) I_abs^2 / (gain_fb (1 + fb_decade log10(I_f / 1 nA)) I_f) |
+| Log-domain low-pass | tau dI_f/dt = I_sq - I_f, with I_f = i_zero exp(V_cap / n UT) |
+| Output and trim mirrors | I_OUT = gain_out (gain_fixed + code gain_step) I_f + i_leak |
+
+The sinh law of the pair sets both the input conductance that leaves the
+source's 1 GOhm and 0.5 pF their share of the signal, and the dead band
+that the input current must slew across on the node at each crossing. The
+squarer error err is interpolated in ln(I_abs / I_f) between its values at
+ratios 0.5, 1 (zero by definition), 2, 4 and 10. OpenVAF compiles the model,
+and ngspice loads it with `pre_osdi` in the control section of each deck.
+
+The bench splits the converter at the ISQ pair of the core, so that a
+current source sets the filter level and a voltage-controlled source holds
+the squarer output at the filter input's level and measures it. The
+following table gives where each parameter comes from. Every figure is an
+operating point of the extracted core at the corner except where an AC
+analysis is named.
+
+| Parameter | Source |
+|---|---|
+| vref_level | VREF at +1 nA |
+| iq, v_slope | input conductance at 1 kHz (AC) at +1 nA and +0.3 nA |
+| c_in, tau_trip | input susceptance at 1 kHz (AC) at both levels, c_in held at zero or above |
+| gain_neg, i_floor, gain_fb, err table | ISQ at -1, 0, 0.5, 1, 2, 4 and 10 nA with the filter at 1 nA, fitted until the DC model meets every point |
+| fb_decade | ISQ at 10 nA with the filter at 10 nA |
+| tau | filter gain at 10 Hz against 0.1 Hz (AC) |
+| gain_out, gain_fixed, gain_step, i_leak | IOUT at codes 32 and 0 with the filter at 1 nA, and at code 32 with the filter at 10 nA |
+
+The bench then runs the production trim at 27 C and 1.8 V on the
+transistors, and runs the model with the chosen code on bipolar pulse
+trains of 1 nA RMS with a 2 ms period (+A for T / (2 CF^2), zero, -A for as
+long, zero, with 1 us edges). Each cf figure is the model's mean output
+from 50 to 70 ms against the exact RMS of the PWL waveform. The agreement
+figure compares the model with the transistors on the 1 nA-RMS 1 kHz sine
+of the accuracy command (mean over 20 to 30 ms), at the same code. The
+parameter file is left in the bench's run folder as parameters.txt.
+
+## 6 Repository
 
 The repository is laid out as the following table shows.
 
@@ -143,7 +197,8 @@ The repository is laid out as the following table shows.
 | cells/ | one subcircuit a file, the core (core.spice) and the top (oloid_rms.spice) |
 | benches/ | ngspice decks of the rows and of the block benches, review and crossing configurations |
 | layout/ | gdstk script of the core; the GDS goes to build/ and is never committed |
-| oloid_rms/ | gm/ID sweeps, waveform measurements, production trim, accuracy, mismatch and headroom commands |
+| model/ | Verilog-A model of the converter; the .osdi goes to build/ |
+| oloid_rms/ | gm/ID sweeps, waveform measurements, production trim, accuracy, model, mismatch and headroom commands |
 | signoff/ | the locked limits (a copy), the configurations and the pending list |
 | tests/ | pytest; cases/ for inputs made here, faults/ for planted patches |
 | doc/ | design review table, design failure notes, the core picture (written by `python3 layout/core.py --png doc/core.png`) |
