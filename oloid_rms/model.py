@@ -106,19 +106,15 @@ POINT = re.compile(r"^point (\w+) (\w+) = (\S+)$")
 POINT_VALUES = ("isq", "iout", "vin", "vref")
 
 
-# name: input current, filter current, code; three runs side by side
-POINT_RUNS = [
-    {"unit":     (LEVEL, LEVEL, trim.NOMINAL_CODE),
-     "zero":     (0.0, LEVEL, trim.NOMINAL_CODE),
-     "r0p5":     (RATIOS["r0p5"] * LEVEL, LEVEL, trim.NOMINAL_CODE),
-     "r2":       (RATIOS["r2"] * LEVEL, LEVEL, trim.NOMINAL_CODE)},
-    {"negative": (-LEVEL, LEVEL, trim.NOMINAL_CODE),
-     "r4":       (RATIOS["r4"] * LEVEL, LEVEL, trim.NOMINAL_CODE),
-     "r10":      (RATIOS["r10"] * LEVEL, LEVEL, trim.NOMINAL_CODE),
-     "code_low": (LEVEL, LEVEL, trim.CODES[0])},
-    {"high":     (HIGH_LEVEL, HIGH_LEVEL, trim.NOMINAL_CODE)},
-]
-SETTINGS = {name: setting for run in POINT_RUNS for name, setting in run.items()}
+# name: input current, filter current, code
+SETTINGS = {
+    "unit":     (LEVEL, LEVEL, trim.NOMINAL_CODE),
+    "negative": (-LEVEL, LEVEL, trim.NOMINAL_CODE),
+    "zero":     (0.0, LEVEL, trim.NOMINAL_CODE),
+    **{name: (ratio * LEVEL, LEVEL, trim.NOMINAL_CODE) for name, ratio in RATIOS.items()},
+    "high":     (HIGH_LEVEL, HIGH_LEVEL, trim.NOMINAL_CODE),
+    "code_low": (LEVEL, LEVEL, trim.CODES[0]),
+}
 SQUARER_POINTS = ("unit", "negative", "zero", *RATIOS, "high")
 
 
@@ -204,8 +200,9 @@ def run_points(points, header, netlist, folder, vdd, response=False, scale=1.0):
 
 
 # Some points fail from scratch at gmin 1e-15 at tt and ss_cold and converge
-# a few percent away, so a failed run is repeated point by point at these
-# scales of every current.
+# a few percent away, so a failed point is repeated at these scales of every
+# current. Each point runs alone, because a deck goes on after a failed
+# operating point and would spend the time of the rest.
 NUDGES = (1.0, 1.03, 0.97)
 
 
@@ -218,20 +215,6 @@ def run_nudged(points, header, netlist, folder, vdd, response=False):
         except SimulationError as error:
             failures.append(f"scale {scale:g}: {error}")
     raise ModelError("; ".join(failures))
-
-
-def run_robust(points, header, netlist, folder, vdd, response=False):
-    """One run of every point, or, when it fails, each point on its own."""
-    try:
-        return run_points(points, header, netlist, folder, vdd, response)
-    except SimulationError:
-        pass
-    found = {}
-    for name, setting in points.items():
-        found.update(run_nudged({name: setting}, header, netlist, Path(folder) / name, vdd))
-    if response:
-        found.update(run_nudged({}, header, netlist, Path(folder) / "ac", vdd, response=True))
-    return found
 
 
 def read_numbers(log, label, count):
@@ -591,9 +574,9 @@ def main():
 
             # transistors: trim and sine beside the block points
             reference = pool.submit(trim_and_sine, header_path, netlist, folder)
-            runs = [pool.submit(run_robust, points, header, netlist, folder / f"points_{k}", vdd,
-                                response=(k == len(POINT_RUNS) - 1))
-                    for k, points in enumerate(POINT_RUNS)]
+            runs = [pool.submit(run_nudged, {name: setting}, header, netlist, folder / name, vdd)
+                    for name, setting in SETTINGS.items()]
+            runs.append(pool.submit(run_nudged, {}, header, netlist, folder / "ac", vdd, response=True))
             points = {}
             for run in runs:
                 points.update(run.result())

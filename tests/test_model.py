@@ -225,21 +225,19 @@ def test_model_card_carries_every_parameter():
 # ---------------------------------------------------------------------------
 # Retried points
 # ---------------------------------------------------------------------------
-def test_failed_run_is_repeated_point_by_point(monkeypatch, tmp_path):
-    calls = []
+def test_failed_point_is_repeated_nudged(monkeypatch, tmp_path):
+    scales = []
 
     def fake_run(points, header, netlist, folder, vdd, response=False, scale=1.0):
-        calls.append((tuple(points), scale))
-        if "unit" in points and scale == 1.0:
+        scales.append(scale)
+        if scale == 1.0:
             raise SimulationError("no operating point")
         return {name: {"input": scale * setting[0]} for name, setting in points.items()}
 
     monkeypatch.setattr(model, "run_points", fake_run)
-    points = {"unit": model.SETTINGS["unit"], "zero": model.SETTINGS["zero"]}
-    found = model.run_robust(points, "", "", tmp_path, 1.8)
+    found = model.run_nudged({"unit": model.SETTINGS["unit"]}, "", "", tmp_path, 1.8)
     assert found["unit"]["input"] == pytest.approx(1.03 * model.LEVEL)
-    assert found["zero"]["input"] == 0.0
-    assert calls[0] == (("unit", "zero"), 1.0)
+    assert scales == [1.0, 1.03]
 
 
 def test_point_that_never_converges_fails(monkeypatch, tmp_path):
@@ -248,4 +246,4 @@ def test_point_that_never_converges_fails(monkeypatch, tmp_path):
 
     monkeypatch.setattr(model, "run_points", fake_run)
     with pytest.raises(model.ModelError, match="scale 0.97"):
-        model.run_robust({"unit": model.SETTINGS["unit"]}, "", "", tmp_path, 1.8)
+        model.run_nudged({"unit": model.SETTINGS["unit"]}, "", "", tmp_path, 1.8)
