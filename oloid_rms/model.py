@@ -48,6 +48,10 @@ PARAMETERS = (
     "gain_step", "i_leak",
 )
 
+# The filter input diode sits about this far below VDD at 1 nA. A source
+# that copied its level instead stops most operating points at tt.
+SQUARER_HEADROOM = 0.5
+
 SOURCE_RESISTANCE = 1e9
 SOURCE_CAPACITANCE = 0.5e-12
 
@@ -72,10 +76,10 @@ def open_top_text():
 
 
 def open_testbench(code):
-    """The split converter: the filter input sinks ISQF, and the squarer output
-    is held at the filter input's level through ESQ, which measures ISQ.
-    Both sources carry an AC signal, and neither reaches the other's
-    response while the loop is split."""
+    """The split converter: the filter input sinks ISQF, and ESQ holds the
+    squarer output SQUARER_HEADROOM below VDD and measures ISQ. Both current
+    sources carry an AC signal, and neither reaches the other's response
+    while the loop is split."""
     lines = [
         "VDD   vdd 0 {vdd}",
         "IBIAS vdd ibias 5n",
@@ -86,7 +90,8 @@ def open_testbench(code):
         "CSRC iin vref 0.5p",
         "XDUT vdd 0 iin vref ibias iout t5 t4 t3 t2 t1 t0 isq_sq isq_lpf oloid_rms_open",
         f"ISQF isq_lpf 0 dc {LEVEL:g} ac 1",
-        "ESQ  isq_sq 0 isq_lpf 0 1",
+        "ESQ  isq_sq vsq vdd 0 1",
+        f"VSQ  vsq 0 {-SQUARER_HEADROOM:g}",
         "VOUT iout 0 0.6",
     ]
     return "\n".join(lines)

@@ -63,8 +63,10 @@ ten trimmed mismatch samples.
 | Start-up from a 1 ms supply ramp | < 40 ms | 26.2 ms | ss_cold | met, extracted |
 | Supply power, 10 nA sine | < 0.5 uW | 0.382 uW | tt | met, extracted |
 | Phase margin of both loops, +-1 to +-17.3 nA | > 45 deg | -1.0 deg | ff_hot | missed, extracted; no operating point at tt and ss_cold |
-| Model rows (crest factor 1 to 4, agreement) | +-3%, +-2% | | | model not written |
+| Model, 1 nA-RMS pulse trains, crest factor 1 to 4 | +-3% | +2.15% (crest factor 2) | ff_hot | met at ff_hot, model; no value at tt (block points without an operating point), ss_cold not run |
+| Model against transistors, 1 nA sine | +-2% | +1.75% | ff_hot | met at ff_hot, model against extracted; no value at tt, ss_cold not run |
 | Stretch: 300 pA sine after trim | +-5% | -7.48% | ff_hot | missed, extracted |
+| Stretch: crest factor 10, model | +-5% | -15.8% | ff_hot | missed, model |
 
 Two problems of the extraction remain. The converter's operating point does
 not always converge from scratch at gmin 1e-15 at tt and ss_cold (failure
@@ -163,11 +165,12 @@ ratios 0.5, 1 (zero by definition), 2, 4 and 10. OpenVAF compiles the model,
 and ngspice loads it with `pre_osdi` in the control section of each deck.
 
 The bench splits the converter at the ISQ pair of the core, so that a
-current source sets the filter level and a voltage-controlled source holds
-the squarer output at the filter input's level and measures it. The
-following table gives where each parameter comes from. Every figure is an
-operating point of the extracted core at the corner except where an AC
-analysis is named.
+current source sets the filter level and a source 0.5 V below VDD (near the
+filter input's level at 1 nA) takes the squarer output and measures it.
+The following table gives where each parameter comes from. Every figure is
+an operating point of the extracted core at the corner except where an AC
+analysis is named. Each point runs alone, and a point that finds no
+operating point is repeated with every current 3% higher and then 3% lower.
 
 | Parameter | Source |
 |---|---|
@@ -187,6 +190,16 @@ from 50 to 70 ms against the exact RMS of the PWL waveform. The agreement
 figure compares the model with the transistors on the 1 nA-RMS 1 kHz sine
 of the accuracy command (mean over 20 to 30 ms), at the same code. The
 parameter file is left in the bench's run folder as parameters.txt.
+
+The model leaves out three things that were seen on the extracted core at
+ff_hot. The rectifier loop rings at about 25 kHz after a 1 nA reversal
+(failure note 14.3), which the first-order pair does not do. The same
+reversal swings IIN by 75 mV and peaks 41 us after the edge on the
+transistors, against 38 mV and 28 us on the model, so the model's dead band
+is about half the circuit's. The fit of the 1 kHz susceptance asks for a
+negative c_in (held at zero), because the circuit's admittance is not a
+plain proportional-integral one. These figures come from one run of the
+crossing on both (scratch runs, not part of the bench).
 
 ## 6 Repository
 
