@@ -93,6 +93,8 @@ def plot_responses(settle, startup, path):
     axis.plot(1e3 * (settle[:, 0] - 50e-3), 1e9 * settle[:, 1], label="input step 0 to 1 nA at t = 0")
     axis.plot(1e3 * startup[:, 0], 1e9 * startup[:, 1], label="supply ramp at t = 0, 1 nA input")
     axis.set_xlim(-5, 60)
+    # the pin current of the supply ramp's first microseconds is off the scale
+    axis.set_ylim(-0.2, 1.5)
     axis.set_xlabel("time (ms)")
     axis.set_ylabel("output (nA)")
     axis.grid(True, linewidth=0.3)
