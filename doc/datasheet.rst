@@ -96,7 +96,7 @@ with the splitter and capacitor as schematics, from `signoff run
 signoff/oloid_rms.toml` on revision 2dc4418 unless another run is named.
 Model figures come from the Verilog-A model with parameters taken from the
 extracted core at the same corner (`signoff sim signoff/oloid_rms.toml model
---corner tt,ss_cold,ff_hot` on revision MODELREV). Rows after trim use the
+--corner tt,ss_cold,ff_hot` on revision 1577852). Rows after trim use the
 code that the production trim picks at 27 C and 1.8 V (31 at every corner),
 widened by the worst drift of ten trimmed mismatch samples.
 
@@ -193,7 +193,42 @@ widened by the worst drift of ten trimmed mismatch samples.
      - 0.944% of the gain at code 32, monotonic, DNL within -0.03 to +0.01 LSB
      - tt
      - extracted (`make curves`)
-MODELROWS
+   * - Model RMS error after trim
+     - 1 nA-RMS bipolar pulse train, 2 ms period, crest factor 1
+     - +-3%
+     - +1.35%
+     - ff_hot
+     - model
+   * - Model RMS error after trim
+     - as above, crest factor 2
+     - +-3%
+     - +2.14%
+     - ff_hot
+     - model
+   * - Model RMS error after trim
+     - as above, crest factor 3
+     - +-3%
+     - -2.46%
+     - ss_cold
+     - model
+   * - Model RMS error after trim
+     - as above, crest factor 4
+     - +-3%
+     - -5.24% (missed); -3.62% at tt
+     - ss_cold
+     - model
+   * - Model RMS error after trim, stretch
+     - as above, crest factor 10
+     - +-5%
+     - -25.95% (missed)
+     - ss_cold
+     - model
+   * - Model against transistors
+     - 1 nA-RMS sine, 1 kHz, same code
+     - +-2%
+     - +1.74%
+     - ff_hot
+     - model
 
 4 Typical curves
 ================
@@ -293,4 +328,11 @@ figures.
    * - Untrimmed gain
      - +15.38% at ss_cold sample 15, +15.16% at tt sample 15
      - one draw of the 30 a corner lies just above the limit
-OPENMODEL
+   * - Model, crest factor 4
+     - -5.24% at ss_cold, -3.62% at tt
+     - the rectifier's input-node law at the pulse edges, with the
+       squarer's compression at high ratios (failure note 18)
+
+The project's own targets that are not met yet (reversal within 5 us,
+the source's share of the signal, the splitter's hold margin and the
+crossings of the ranges) are listed there as well.

@@ -854,7 +854,7 @@ minute (``signoff sim signoff/oloid_rms.toml startup --corner ff_hot``,
 ``--corner tt`` and ``--corner ss_cold``, schematic).
 
 14 Wiring capacitance of the drawn core
-======================================
+=======================================
 
 14.1 Loops on the extraction
 ----------------------------
@@ -976,7 +976,7 @@ reserve). Not fixed in this revision; the stability row stands in the pending
 list with its extracted figure.
 
 14.4 Attempts on the extracted phase margin
-------------------------------------------
+-------------------------------------------
 
 A finer isolation (the stability deck cut to the rectifier loop at ff_hot,
 wiring removed from one node at a time, AC at 40 points a decade, hand runs
@@ -1197,3 +1197,71 @@ the three corners, and the stability, supply and power benches started only
 after it, so the wall time is still set by the accuracy command's
 operating points and waveforms on the extraction. The run time stays over
 the 30 minutes aimed at.
+
+18 Model rows
+=============
+
+The model bench (``signoff sim signoff/oloid_rms.toml model --corner tt``,
+then ``--corner ss_cold,ff_hot``) first solved its block points from
+scratch, and at tt the -1 nA and 0.5 nA points found no operating point at
+any of the bench's current nudges. Started from the closed converter's
+nominal operating point of the same polarity, whose inner node names the
+split converter shares, every point up to 4 nA converges in a few
+iterations. The 10 nA points still failed from the 1 nA start, and the
+point with the filter at 10 nA failed from the point with the filter at
+1 nA. They now climb in a chain (1, 2, 4 and 10 nA input, then the filter
+through 2.2 and 4.7 nA to 10 nA), each point started from the one before.
+The bench then gives every figure at the three corners in about 1.5
+minutes a corner.
+
+The crest-factor 4 row misses at tt (-3.62%) and ss_cold (-5.24%) and is
+met at ff_hot (-0.33%). Crest factors 1 to 3 and the agreement are met at
+every corner (cf3 -2.46% at ss_cold, agreement +1.74% at ff_hot). An
+isolating run on the model alone, with the tt bench's parameter file and
+one parameter changed at a time, gives the following crest-factor errors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - cf3
+     - cf4
+     - cf10
+   * - none (as fitted at tt)
+     - -1.18%
+     - -3.62%
+     - -22.44%
+   * - squarer error table set to zero
+     - -0.74%
+     - -2.81%
+     - -20.03%
+   * - filter time constant doubled
+     - -1.15%
+     - -3.57%
+     - -22.26%
+   * - class-AB quiescent current iq divided by 10
+     - -2.54%
+     - -7.16%
+     - -41.26%
+   * - pair slope v_slope halved
+     - -0.70%
+     - -1.99%
+     - -11.54%
+
+So the miss comes mostly from the rectifier's input-node law at the pulse
+edges (the same dead band that the reversal figure of the design review
+shows on the transistors), with the squarer's compression at ratios of 4
+and above adding about 0.8%. The filter's ripple plays no part. No attempt
+on the circuit has been made for this row yet, so it stays pending with
+its figures.
+
+The first model fault tried, the filter's bias output drawn with the four
+units of the squarer's output instead of two, halved tau (12.0 to 6.0 ms
+at tt) but moved cf4 only from -3.62 to -3.77% and met every other model
+row, which agrees with the table above. The planted fault is therefore a
+squarer slip: the C-D pair drawn at half the A-B width instead of twice.
+With the pair at the A-B width cf3 read -3.07% at ss_cold, too close to the
+limit to serve; at half the width it reads -3.85% at ss_cold (tt and
+ff_hot met), and cf4 -7.17% (``signoff sim signoff/oloid_rms.toml model``
+on a patched copy).
+

@@ -40,55 +40,54 @@ that stay inside the core rise on met3 beside their pins, which keeps 30 to
 Every row of the specification simulates the extracted core with the
 splitter and capacitor from their schematics. The following table gives
 the worst figure of each row over the three corners (tt at 1.8 V and 27 C,
-ss_cold at 1.62 V and 0 C, ff_hot at 1.98 V and 70 C) from `signoff run
-signoff/oloid_rms.toml` on this revision (its clean-clone CI run; the
-after-trim figures at ff_hot from `signoff sim signoff/oloid_rms.toml accuracy
---corner ff_hot`). Rows after trim use the code that
-the production trim picks at 27 C and 1.8 V, widened by the worst drift of
-ten trimmed mismatch samples.
+ss_cold at 1.62 V and 0 C, ff_hot at 1.98 V and 70 C). Transistor figures
+come from `signoff run signoff/oloid_rms.toml` on revision 2dc4418, whose
+circuit this revision keeps, and model figures from `signoff sim
+signoff/oloid_rms.toml model` at the three corners on revision 1577852.
+Rows after trim use the code that the production trim picks at 27 C and
+1.8 V (31 at every corner), widened by the worst drift of ten trimmed
+mismatch samples (0.29% at ss_cold, 0.40% at ff_hot). The datasheet
+(doc/datasheet.rst) gives the same figures with the typical curves.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | Function, 1 nA-RMS sine against the +-1 nA DC output | +-3% | +2.47% | ss_cold | met, extracted |
-| RMS error after trim, 1 nA sine | +-3% | +1.68% | ff_hot | open, no operating point at tt and ss_cold |
-| RMS error after trim, 10 nA sine | +-3% | +10.65% | ff_hot | missed, extracted; no operating point at tt and ss_cold |
-| RMS error after trim, 1 nA triangle | +-3% | +1.76% | ff_hot | open, no operating point at tt and ss_cold |
-| RMS error after trim, 10 nA triangle | +-3% | +10.03% | ff_hot | missed, extracted; no operating point at tt and ss_cold |
-| RMS error after trim, 1 nA square | +-3% | +1.04% | ff_hot | open, no operating point at tt and ss_cold |
-| RMS error after trim, 10 nA square | +-3% | +10.67% | ff_hot | missed, extracted; no operating point at tt and ss_cold |
-| Untrimmed gain, 30 mismatch samples a corner | +-15% | -6.7 to +14.97% | ff_hot | open, 14 of 90 samples without an operating point |
+| RMS error after trim, 1 nA sine | +-3% | +2.64% | ss_cold | met, extracted |
+| RMS error after trim, 10 nA sine | +-3% | +10.74% | ff_hot | missed, extracted (+3.00% at tt) |
+| RMS error after trim, 1 nA triangle | +-3% | +2.80% | ss_cold | met, extracted |
+| RMS error after trim, 10 nA triangle | +-3% | +10.2% | ff_hot | missed, extracted (+2.66% at tt) |
+| RMS error after trim, 1 nA square | +-3% | +1.32% | tt | met, extracted |
+| RMS error after trim, 10 nA square | +-3% | +10.56% | ff_hot | missed, extracted (+2.59% at tt) |
+| Untrimmed gain, 30 mismatch samples a corner | +-15% | -8.00 to +15.38% | ss_cold | missed by 2 of 90 samples, extracted |
 | Output ripple, 1 nA sine | < 2.5% | 0.38% | ff_hot | met, extracted |
 | Squarer current shift under supply ripple | +-2% | -1.09% | ss_cold | met, extracted |
 | Settling from zero to 1 nA | < 40 ms | 24.0 ms | ff_hot | met, extracted |
 | Start-up from a 1 ms supply ramp | < 40 ms | 26.2 ms | ss_cold | met, extracted |
 | Supply power, 10 nA sine | < 0.5 uW | 0.382 uW | tt | met, extracted |
-| Phase margin of both loops, +-1 to +-17.3 nA | > 45 deg | -1.0 deg | ff_hot | missed, extracted; no operating point at tt and ss_cold |
-| Model, 1 nA-RMS pulse trains, crest factor 1 to 4 | +-3% | +2.15% (crest factor 2) | ff_hot | met at ff_hot, model; no value at tt (block points without an operating point), ss_cold not run |
-| Model against transistors, 1 nA sine | +-2% | +1.75% | ff_hot | met at ff_hot, model against extracted; no value at tt, ss_cold not run |
-| Stretch: 300 pA sine after trim | +-5% | -7.48% | ff_hot | missed, extracted |
-| Stretch: crest factor 10, model | +-5% | -15.8% | ff_hot | missed, model |
+| Phase margin of both loops, +-1 to +-17.3 nA | > 45 deg | -0.98 deg | ff_hot | missed, extracted (10.55 deg at tt, 8.18 deg at ss_cold) |
+| Model, 1 nA-RMS pulse trains, crest factor 1, 2, 3 | +-3% | +1.35, +2.14, -2.46% | ff_hot, ff_hot, ss_cold | met, model |
+| Model, crest factor 4 | +-3% | -5.24% | ss_cold | missed, model (-3.62% at tt) |
+| Model against transistors, 1 nA sine | +-2% | +1.74% | ff_hot | met, model against extracted |
+| Stretch: 300 pA sine after trim | +-5% | -7.47% | ff_hot | missed, extracted |
+| Stretch: crest factor 10, model | +-5% | -25.95% | ss_cold | missed, model |
 
-Two problems of the extraction remain. The converter's operating point does
-not always converge from scratch at gmin 1e-15 at tt and ss_cold (failure
-notes 12 and 12.2), so the accuracy command, the stability bench and 14
-mismatch samples of the gain bench give no value there. At ff_hot, where
-every bench converges, the wiring on the rectifier's loop nodes leaves a
-phase margin of -1 deg (failure note 14.3), and at 10 nA the loop
-oscillates at about 45 kHz, which puts the 10 nA rows about 10% high while
-the DC transfer at +-10 nA is right to 0.1% (failure note 16). Three
-attempts on the margin (faster push and pull cells, a longer output pair,
-and both drawn) reached 20.3 deg at best and cost operating points at tt, so
-they are not merged (failure note 14.4). On the schematic the same revision
-meets every row except the two triangle rows at ff_hot (+3.48% and +3.44%,
-failure note 15). The planted circuit fault cavg_mult (one 5 pF unit for
-the capacitor) moves the ripple row to 4.45% at ff_hot, and
-bypassed_signal_line (a 3 pF capacitor on a squarer input line, drawn by the
-layout script) is aimed at the function row. The whole `.ci/run` took
-2432 s (40.5 minutes) on this machine's 8 cores in its clean-clone run of
-this revision, over the 30 minutes the plan aims at, most of it the
-accuracy command on the extraction (failure note 17). Every unmet row and
-every part not built yet (the Verilog-A model, the datasheet) stands in
-signoff/pending with its figure.
+Every operating point of the accuracy, gain, stability and model benches
+starts from the nominal part's node voltages (``.nodeset``), solved once
+from scratch, or from the neighbouring level, because gmin stepping from
+the zero start fails on some mismatch draws and levels at gmin 1e-15
+(failure notes 12.3 and 18). With that, every row has a figure at every
+corner. Two problems of the extraction remain. The wiring on the rectifier's
+loop nodes leaves a phase margin of -0.98 deg at ff_hot (failure note
+14.3), and at 10 nA the loop oscillates at about 45 kHz there, which puts
+the 10 nA rows about 10% high while the DC transfer is right to 0.5% (failure
+note 16). Three attempts on the margin reached 20.3 deg at best and are not
+merged (failure note 14.4). The crest-factor 4 row of the model misses for
+the rectifier's slow crossings (failure note 18). The planted circuit faults
+are caught: cavg_mult (one 5 pF unit for the capacitor) by the ripple row,
+bypassed_signal_line (a 3 pF capacitor on a squarer input line) by the
+function row, and squarer_pair_width (the squarer's C-D pair at half the
+A-B width) by the model's crest-factor 3 row. Every unmet row stands in
+signoff/pending with its figure. CI_TIME_LINE
 
 ## 2 Use
 
@@ -109,6 +108,8 @@ The following targets serve design work and longer records outside CI.
 | `make supply-blocks` | the squarer current shift with the ripple on one block's supply at a time |
 | `make crossings` | each block's shortest bench at the crossings of the ranges |
 | `make model` | compiles the Verilog-A model with OpenVAF into build/model/oloid_rms.osdi |
+| `make curves` | DC transfer and trim law on the extracted core at tt (benches/datasheet.toml) |
+| `make plots` | the datasheet's PNG curves in doc/, from `make curves` and the last whole sign-off run |
 
 ## 3 Tools
 
