@@ -232,6 +232,10 @@ extracted core is named, and each names its run. "Whole sign-off run" is the
        mirror 2.2%, squarer 1.5%, trim 1.1%, total 8.2%. ``gain`` at
        ss_cold, 30 samples, schematic: 29 samples from -11.0% to +12.8%,
        sample 15 without an operating point at gmin 1e-15 (failure note 12).
+       On the extraction, with every sample started from the nominal
+       part's operating point (failure note 12.3), all 90 samples have a
+       figure: -8.00 to +15.38%, two samples above the limit (``signoff
+       run signoff/oloid_rms.toml`` on revision 2dc4418).
    * - R19
      - The after-trim errors at 1 and 10 nA differ by 2% (a 15 to 20 pA
        floor in abs(Iin)).
@@ -239,19 +243,22 @@ extracted core is named, and each names its run. "Whole sign-off run" is the
      - The floor was the class-AB minimum current counted by both halves'
        copies; the rebuilt loop holds it near 1 pA (failure note 10.2).
      - ``rectifier_dc`` at tt: excess over abs(Iin) +2.4 pA at 1 nA and
-       +25 pA at 10 nA. The accuracy command prints level_sine_pct: -8.97%
-       at ff_hot on the extraction, where the loop oscillates at 10 nA
-       (failure note 16; ``signoff sim signoff/oloid_rms.toml accuracy
-       --corner ff_hot``).
+       +25 pA at 10 nA. The accuracy command prints level_sine_pct on the
+       extraction: -0.86% at tt, +0.42% at ss_cold and -9.06% at ff_hot,
+       where the loop oscillates at 10 nA (failure note 16; ``signoff run
+       signoff/oloid_rms.toml`` on revision 2dc4418).
    * - R20
      - The stability bench loaded the rectifier with two diodes and repeated
        one block 16 times.
      - minor
      - The bench now opens both loops at the core's split ports with the
        splitter, the capacitor and the real load, in one loop.
-     - ``stability`` row: 48.6 deg at ff_hot on the schematic, -1.0 deg on
-       the extraction (failure note 14.3); three attempts reached 20.3 deg
-       and are not merged (failure note 14.4), open and listed.
+     - ``stability`` row: 48.6 deg at ff_hot on the schematic, -0.98 deg on
+       the extraction (failure note 14.3), 10.55 deg at tt and 8.18 deg at
+       ss_cold now that each point starts from the level below it (``signoff
+       run signoff/oloid_rms.toml`` on revision 2dc4418); three attempts
+       reached 20.3 deg and are not merged (failure note 14.4), open and
+       listed.
    * - R21
      - Gain, matching and margin cannot all hold while the matched copies
        sit on the loop's lines.
