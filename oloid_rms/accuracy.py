@@ -2,14 +2,13 @@
 # accuracy.py   production trim at 27 C, then RMS error at the corner
 # ---------------------------------------------------------------------------
 import math
-import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import nodeset, trim
-from .spice import SimulationError, run_deck
+from .spice import CommandSetting, SimulationError, run_deck
 
 PERIOD = 1e-3
 EDGE = 1e-6
@@ -291,16 +290,11 @@ def waveform_error(name, code, header, netlist, folder, start=""):
 
 def main():
     try:
-        header_path = os.environ["SIGNOFF_HEADER"]
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        folder = Path(os.environ.get("SIGNOFF_DIR", "build/accuracy"))
-        corner = (float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]))
-    except KeyError as missing:
-        print(f"accuracy: {missing} is not set", file=sys.stderr)
+        setting = CommandSetting("build/accuracy")
+    except SimulationError as error:
+        print(f"accuracy: {error}", file=sys.stderr)
         return 2
-    except ValueError as garbled:
-        print(f"accuracy: corner temperature or supply unparsed: {garbled}", file=sys.stderr)
-        return 2
+    header_path, netlist, folder, corner = setting.header_path, setting.netlist, setting.folder, setting.corner
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         try:

@@ -1,7 +1,6 @@
 # ---------------------------------------------------------------------------
 # curves.py   DC transfer and trim law of the converter, for the datasheet
 # ---------------------------------------------------------------------------
-import os
 import re
 import sys
 from pathlib import Path
@@ -9,7 +8,7 @@ from pathlib import Path
 from . import nodeset, trim
 from .accuracy import (POLARITIES, TRIM_TEMP, TRIM_VDD, deck, header_text, measure_codes,
                        production_trim, reference_starts, testbench)
-from .spice import SimulationError, run_deck
+from .spice import CommandSetting, SimulationError, run_deck
 
 # DC inputs in nA, walked outwards from 1 nA. A dc sweep with 0.25 nA steps
 # loses convergence above 4.75 nA at tt, while an operating point started
@@ -65,12 +64,12 @@ def write_table(path, columns, rows):
 
 def main():
     try:
-        header = header_text(os.environ["SIGNOFF_HEADER"], TRIM_TEMP, TRIM_VDD)
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        folder = Path(os.environ.get("SIGNOFF_DIR", "build/curves"))
-    except KeyError as missing:
-        print(f"curves: {missing} is not set", file=sys.stderr)
+        setting = CommandSetting("build/curves", corner=False)
+        header = header_text(setting.header_path, TRIM_TEMP, TRIM_VDD)
+    except (OSError, SimulationError) as error:
+        print(f"curves: {error}", file=sys.stderr)
         return 2
+    netlist, folder = setting.netlist, setting.folder
 
     try:
         nominal, starts = reference_starts(header, netlist, folder / "reference")

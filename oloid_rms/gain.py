@@ -1,14 +1,12 @@
 # ---------------------------------------------------------------------------
 # gain.py   untrimmed gain of one mismatch sample at code 32
 # ---------------------------------------------------------------------------
-import os
 import re
 import sys
-from pathlib import Path
 
 from . import trim
 from .accuracy import measure_codes, reference_starts
-from .spice import SimulationError
+from .spice import CommandSetting, SimulationError
 
 
 def nominal_header(text):
@@ -27,16 +25,12 @@ def gain_error(outputs):
 
 def main():
     try:
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        folder = Path(os.environ.get("SIGNOFF_DIR", "build/gain"))
-        corner = (float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]))
-    except KeyError as missing:
-        print(f"gain: {missing} is not set", file=sys.stderr)
+        setting = CommandSetting("build/gain")
+        header = setting.header
+    except (OSError, SimulationError) as error:
+        print(f"gain: {error}", file=sys.stderr)
         return 2
-    except ValueError as garbled:
-        print(f"gain: corner temperature or supply unparsed: {garbled}", file=sys.stderr)
-        return 2
+    netlist, folder, corner = setting.netlist, setting.folder, setting.corner
 
     # Gmin stepping fails on some draws at gmin 1e-15, so the sample's
     # operating points start from the nominal part's, solved from scratch.

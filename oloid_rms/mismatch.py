@@ -2,15 +2,13 @@
 # mismatch.py   each block's share of the untrimmed gain spread
 # ---------------------------------------------------------------------------
 import math
-import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 from . import accuracy
 from .netlist import MODELS, transistors
-from .spice import SimulationError, run_deck
+from .spice import CommandSetting, SimulationError, run_deck
 
 # Pelgrom VT coefficients of the kit, V um
 AVT = dict(zip(MODELS, (3.36e-3, 5.86e-3)))
@@ -76,12 +74,12 @@ def shares(found, nominal, shifted):
 
 def main():
     try:
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        folder = Path(os.environ.get("SIGNOFF_DIR", "build/mismatch"))
-    except KeyError as missing:
-        print(f"mismatch: {missing} is not set", file=sys.stderr)
+        setting = CommandSetting("build/mismatch", corner=False)
+        header = setting.header
+    except (OSError, SimulationError) as error:
+        print(f"mismatch: {error}", file=sys.stderr)
         return 2
+    netlist, folder = setting.netlist, setting.folder
     try:
         found = transistors(netlist + "\n" + accuracy.top_text())
         chunks = [found[k::WORKERS] for k in range(WORKERS)]

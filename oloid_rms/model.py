@@ -2,7 +2,6 @@
 # model.py   model parameters from the transistors, then model figures
 # ---------------------------------------------------------------------------
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -13,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from . import accuracy, nodeset, trim
-from .spice import SimulationError, run_deck
+from .spice import CommandSetting, SimulationError, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "model" / "oloid_rms.va"
@@ -583,17 +582,12 @@ def trim_and_sine(header_path, netlist, folder, starts, nominal):
 
 def main():
     try:
-        header_path = os.environ["SIGNOFF_HEADER"]
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        folder = Path(os.environ.get("SIGNOFF_DIR", "build/model"))
-        temp = float(os.environ["SIGNOFF_TEMP"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        print(f"model: {missing} is not set", file=sys.stderr)
+        setting = CommandSetting("build/model")
+    except SimulationError as error:
+        print(f"model: {error}", file=sys.stderr)
         return 2
-    except ValueError as garbled:
-        print(f"model: corner temperature or supply unparsed: {garbled}", file=sys.stderr)
-        return 2
+    header_path, netlist, folder = setting.header_path, setting.netlist, setting.folder
+    temp, vdd = setting.corner
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         try:

@@ -29,6 +29,30 @@ class SimulationError(RuntimeError):
     pass
 
 
+class CommandSetting:
+    """What signoff hands a command bench: the header's path, the netlist's
+    text, the run folder and, where asked for, the corner."""
+
+    def __init__(self, default_folder, corner=True):
+        try:
+            self.header_path = os.environ["SIGNOFF_HEADER"]
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+            self.corner = None
+            if corner:
+                self.corner = (float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]))
+        except KeyError as missing:
+            raise SimulationError(f"{missing} is not set")
+        except ValueError as garbled:
+            raise SimulationError(f"corner temperature or supply unparsed: {garbled}")
+        except OSError as error:
+            raise SimulationError(f"netlist unreadable: {error}")
+        self.folder = Path(os.environ.get("SIGNOFF_DIR", default_folder))
+
+    @property
+    def header(self):
+        return Path(self.header_path).read_text()
+
+
 def spiceinit_text(init_lines=INIT_LINES):
     """The kit's start-up lines followed by the project's own."""
     return KIT_INIT.read_text() + "\n".join(init_lines) + "\n"

@@ -1,14 +1,13 @@
 # ---------------------------------------------------------------------------
 # stability.py   loop gain of the rectifier and VREF buffer, Tian probes
 # ---------------------------------------------------------------------------
-import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import nodeset
-from .spice import SimulationError, run_deck
+from .spice import CommandSetting, SimulationError, run_deck
 
 CIRCUIT = Path(__file__).resolve().parent.parent / "benches" / "stability.sp"
 
@@ -106,12 +105,12 @@ def polarity_points(header, netlist, folder, sign):
 
 def main():
     try:
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        folder = Path(os.environ.get("SIGNOFF_DIR", "build/stability"))
-    except KeyError as missing:
-        print(f"stability: {missing} is not set", file=sys.stderr)
+        setting = CommandSetting("build/stability", corner=False)
+        header = setting.header
+    except (OSError, SimulationError) as error:
+        print(f"stability: {error}", file=sys.stderr)
         return 2
+    netlist, folder = setting.netlist, setting.folder
 
     # Walking up from 1 nA, every operating point starts next to its
     # solution; from scratch the +-10 and +-17.3 nA points fail at tt.

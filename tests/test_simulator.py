@@ -6,6 +6,9 @@ import subprocess
 import tomllib
 from pathlib import Path
 
+import pytest
+
+from oloid_rms import spice
 from oloid_rms.spice import INIT_LINES, spiceinit_text
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -37,3 +40,42 @@ def test_failed_operating_point_is_an_error(tmp_path):
     result = run_case(tmp_path, spice_section()["init"])
     assert result.returncode != 0
     assert "Transient op started" not in result.stdout
+
+
+# ---------------------------------------------------------------------------
+# Command bench setting
+# ---------------------------------------------------------------------------
+def test_command_setting_reads_the_environment(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("SIGNOFF_TEMP", "70")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.98")
+    setting = spice.CommandSetting("build/x")
+    assert setting.corner == (70.0, 1.98)
+    assert setting.netlist == "* cells\n" and setting.folder == tmp_path / "run"
+
+
+@pytest.mark.parametrize("missing", ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"])
+def test_command_setting_without_a_variable_fails(tmp_path, monkeypatch, missing):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    for name, value in (("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", str(netlist)),
+                        ("SIGNOFF_TEMP", "0"), ("SIGNOFF_VDD", "1.62")):
+        monkeypatch.setenv(name, value)
+    monkeypatch.delenv(missing)
+    with pytest.raises(spice.SimulationError):
+        spice.CommandSetting("build/x")
+
+
+@pytest.mark.parametrize("temp, netlist_name", [("hot", "cells.spice"), ("0", "absent.spice")])
+def test_command_setting_with_garbled_corner_or_missing_netlist_fails(tmp_path, monkeypatch, temp, netlist_name):
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", "h")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / netlist_name))
+    monkeypatch.setenv("SIGNOFF_TEMP", temp)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.62")
+    with pytest.raises(spice.SimulationError):
+        spice.CommandSetting("build/x")
