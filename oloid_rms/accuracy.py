@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import nodeset, trim
-from .spice import CommandSetting, SimulationError, run_deck
+from .spice import CommandSetting, SimulationError, printed_value, run_deck
 
 PERIOD = 1e-3
 EDGE = 1e-6
@@ -276,15 +276,7 @@ def waveform_error(name, code, header, netlist, folder, start=""):
     # default solver, with which more mismatch samples converge.
     text = deck(f"accuracy {name}", header + "\n.options klu\n" + start, netlist,
                 testbench(code, source_line(waveform, rms)), control)
-    log = run_deck(text, Path(folder) / name, "run")
-    values = [AVERAGE.match(line.strip()) for line in log.splitlines()]
-    values = [m.group(1) for m in values if m]
-    if len(values) != 1:
-        raise SimulationError(f"{name}: expected one average output, found {len(values)}")
-    try:
-        average = float(values[0])
-    except ValueError:
-        raise SimulationError(f"{name}: unparsed average {values[0]!r}")
+    average = printed_value(run_deck(text, Path(folder) / name, "run"), AVERAGE, name)
     return 100 * (average / rms - 1)
 
 

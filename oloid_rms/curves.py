@@ -8,7 +8,7 @@ from pathlib import Path
 from . import nodeset, trim
 from .accuracy import (POLARITIES, TRIM_TEMP, TRIM_VDD, deck, header_text, measure_codes,
                        production_trim, reference_starts, testbench)
-from .spice import CommandSetting, SimulationError, run_deck
+from .spice import CommandSetting, SimulationError, printed_value, run_deck
 
 # DC inputs in nA, walked outwards from 1 nA. A dc sweep with 0.25 nA steps
 # loses convergence above 4.75 nA at tt, while an operating point started
@@ -26,14 +26,7 @@ def level_output(header, netlist, folder, code, level, start):
     run_folder = Path(folder) / f"level_{level:+.4g}"
     log = run_deck(deck("dc transfer", header + "\n" + start, netlist,
                         testbench(trim.NOMINAL_CODE), "\n".join(control)), run_folder, "run")
-    values = [LEVEL.match(line.strip()) for line in log.splitlines()]
-    values = [m.group(2) for m in values if m]
-    if len(values) != 1:
-        raise SimulationError(f"{run_folder}: expected one output, found {len(values)}")
-    try:
-        output = float(values[0])
-    except ValueError:
-        raise SimulationError(f"{run_folder}: unparsed output {values[0]!r}")
+    output = printed_value(log, LEVEL, str(run_folder))
     return output, nodeset.nodeset_text(nodeset.read_nodes(run_folder / nodeset.NODES_FILE))
 
 

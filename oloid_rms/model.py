@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from . import accuracy, nodeset, trim
-from .spice import CommandSetting, SimulationError, run_deck
+from .spice import CommandSetting, SimulationError, printed_value, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "model" / "oloid_rms.va"
@@ -486,16 +486,10 @@ def model_deck(title, osdi, params, code, vdd, temp, signal, stop, window):
 
 
 def read_average(log, what):
-    values = [m.group(1) for m in (accuracy.AVERAGE.match(line.strip()) for line in log.splitlines()) if m]
-    if len(values) != 1:
-        raise ModelError(f"{what}: expected one average output, found {len(values)}")
     try:
-        average = float(values[0])
-    except ValueError:
-        raise ModelError(f"{what}: unparsed average {values[0]!r}")
-    if not math.isfinite(average):
-        raise ModelError(f"{what}: average {values[0]!r} is not finite")
-    return average
+        return printed_value(log, accuracy.AVERAGE, what)
+    except SimulationError as error:
+        raise ModelError(str(error))
 
 
 def trapezoid(t, begin, end, level, edge):

@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # spice.py   batch ngspice runs on the SKY130 kit
 # ---------------------------------------------------------------------------
+import math
 import os
 import shutil
 import subprocess
@@ -51,6 +52,21 @@ class CommandSetting:
     @property
     def header(self):
         return Path(self.header_path).read_text()
+
+
+def printed_value(log, pattern, what):
+    """The one finite number that a run printed on a line matching pattern,
+    whose last group is the number."""
+    found = [m.groups()[-1] for m in (pattern.match(line.strip()) for line in log.splitlines()) if m]
+    if len(found) != 1:
+        raise SimulationError(f"{what}: expected one printed value, found {len(found)}")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise SimulationError(f"{what}: unparsed value {found[0]!r}")
+    if not math.isfinite(value):
+        raise SimulationError(f"{what}: value {found[0]!r} is not finite")
+    return value
 
 
 def spiceinit_text(init_lines=INIT_LINES):

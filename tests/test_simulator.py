@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # test_simulator.py   simulator settings of the sign-off configuration
 # ---------------------------------------------------------------------------
+import re
 import shutil
 import subprocess
 import tomllib
@@ -79,3 +80,20 @@ def test_command_setting_with_garbled_corner_or_missing_netlist_fails(tmp_path, 
     monkeypatch.setenv("SIGNOFF_VDD", "1.62")
     with pytest.raises(spice.SimulationError):
         spice.CommandSetting("build/x")
+
+
+# ---------------------------------------------------------------------------
+# Printed values
+# ---------------------------------------------------------------------------
+AVERAGE = re.compile(r"^average_output = (\S+)$")
+
+
+def test_printed_value_known_answer():
+    assert spice.printed_value("x\naverage_output = -1.25e-09\n", AVERAGE, "case") == -1.25e-9
+
+
+@pytest.mark.parametrize("log", ["x\n", "average_output = 1e-9\naverage_output = 2e-9\n",
+                                 "average_output = 1e-9x\n", "average_output = nan\n"])
+def test_missing_repeated_or_garbled_value_fails(log):
+    with pytest.raises(spice.SimulationError):
+        spice.printed_value(log, AVERAGE, "case")
