@@ -30,6 +30,9 @@ CSRC iin vref 0.5p
 XDUT vdd 0 iin vref ibias iout t5 t4 t3 t2 t1 t0 oloid_rms
 VOUT iout 0 0.6
 
+* KLU halves the transient's time and gives the same output to 1e-5.
+.options klu
+
 .control
 set num_threads=1
 

@@ -1198,6 +1198,24 @@ after it, so the wall time is still set by the accuracy command's
 operating points and waveforms on the extraction. The run time stays over
 the 30 minutes aimed at.
 
+With the operating points started from the nominal part (failure note
+12.3) and the stability bench walking up its levels, the clean-clone
+``.ci/run`` of revision 0d92f6b took 1852 s (30.9 minutes), with the model
+bench and its fault added. The spec stage took 1514 s and the three faults
+289 s. The accuracy command now finishes in 10.5 to 12.5 minutes a corner
+under the load of the whole run, and the largest share of the CPU time is
+the gain bench (90 samples, each solving the nominal part twice from
+scratch, about 79 CPU minutes), followed by the supply bench (about 26
+CPU minutes). Two cuts followed. A deck without a start now goes straight
+to gmin stepping (``.options noopiter``), which saved 15% of such an
+operating point at ss_cold (21.5 s against 25.2 s, same output), and the
+function deck uses KLU, whose operating points converge there at all
+three corners (``signoff sim signoff/oloid_rms.toml function --corner
+tt,ss_cold,ff_hot``: +2.1096%, +2.4653% and +0.4443% against +2.11%,
++2.4657% and +0.5073% with the default solver; the bypassed_signal_line
+fault still reads -4.24% at tt). The run time of the revision with both
+cuts is given in the README.
+
 18 Model rows
 =============
 

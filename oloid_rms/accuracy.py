@@ -163,7 +163,7 @@ def measure_codes(codes, header, netlist, folder, starts=None, corner=None, dump
         control = [] if corner is None else [f"option temp={corner[0]}", f"alter vdd dc={vdd}"]
         for index, code in enumerate(codes):
             control += code_lines(code, vdd, where, [(sign, value)], dump and index == 0)
-        start = starts[sign] if starts else ""
+        start = starts[sign] if starts else nodeset.FROM_SCRATCH
         text = deck("production trim", header + "\n" + start, netlist,
                     testbench(trim.NOMINAL_CODE), "\n".join(control))
         run_folder = Path(folder) / f"{where}_{'pos' if sign == '+1' else 'neg'}"

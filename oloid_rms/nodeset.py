@@ -15,6 +15,12 @@ PRINTED = re.compile(r"^(\S+) = (\S+)$")
 NODE_NAME = re.compile(r"[a-z0-9_.]+")
 
 
+# A deck without a start goes straight to gmin stepping, because Newton's
+# iteration from the zero start never converges on the extracted core and
+# its failed attempt costs about a sixth of the operating point.
+FROM_SCRATCH = ".options noopiter\n"
+
+
 def dump_line(path=NODES_FILE):
     """Control line that writes every vector of the last operating point."""
     return f"print all > {path}"

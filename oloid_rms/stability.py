@@ -91,7 +91,7 @@ def polarity_points(header, netlist, folder, sign):
     """The points of one polarity, each started from the one below it; the
     first from scratch."""
     figures = {}
-    start = ""
+    start = nodeset.FROM_SCRATCH
     for magnitude in MAGNITUDES:
         point = point_name(sign, magnitude)
         text = "\n".join([f"* stability {point}", header, start, netlist, circuit_text(),
