@@ -87,7 +87,9 @@ are caught: cavg_mult (one 5 pF unit for the capacitor) by the ripple row,
 bypassed_signal_line (a 3 pF capacitor on a squarer input line) by the
 function row, and squarer_pair_width (the squarer's C-D pair at half the
 A-B width) by the model's crest-factor 3 row. Every unmet row stands in
-signoff/pending with its figure. CI_TIME_LINE
+signoff/pending with its figure. The clean-clone `.ci/run` of revision
+0d92f6b took 1852 s (30.9 minutes) on this machine's 8 cores, just over the
+30 minutes aimed at; failure note 17 gives the cuts made after it.
 
 ## 2 Use
 
