@@ -291,8 +291,10 @@ source to VREF, never to VSS, because VREF sits near 0.4 V.
 
 IOUT sources the RMS current into a load held between 0.2 V and VDD - 0.6 V.
 Every figure of this datasheet is taken with the pin held at 0.6 V by a
-voltage source. A resistive load converts the current to a voltage, for
-example 100 MOhm gives 100 mV at 1 nA. The output follows the input with
+voltage source. A resistive load must keep the pin within that window
+over the whole output range (100 MOhm gives 0.1 to 1 V from 1 to 10 nA, so
+its low end falls below 0.2 V), so a current-input stage or a load held at a
+fixed voltage serves the full range better. The output follows the input with
 the filter's time constant (about 12 ms), so a reading taken 40 ms after a
 level change is settled to 1%.
 
