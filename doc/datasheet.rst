@@ -93,10 +93,10 @@ of the three sign-off corners (tt at 1.8 V and 27 C, ss_cold at 1.62 V and
 current source with 1 GOhm and 0.5 pF in parallel, returned to VREF, and the
 output is held at 0.6 V. Transistor figures come from the extracted core
 with the splitter and capacitor as schematics, from `signoff run
-signoff/oloid_rms.toml` on revision 2dc4418 unless another run is named.
+signoff/oloid_rms.toml` in the clean-clone CI run of revision a20bb45 unless
+another run is named.
 Model figures come from the Verilog-A model with parameters taken from the
-extracted core at the same corner (`signoff sim signoff/oloid_rms.toml model
---corner tt,ss_cold,ff_hot` on revision 1577852). Rows after trim use the
+extracted core at the same corner, from the same run. Rows after trim use the
 code that the production trim picks at 27 C and 1.8 V (31 at every corner),
 widened by the worst drift of ten trimmed mismatch samples.
 
@@ -130,7 +130,7 @@ widened by the worst drift of ten trimmed mismatch samples.
    * - RMS error after trim
      - 10 nA-RMS sine, triangle, square, 1 kHz
      - +-3%
-     - +3.00%, +2.66%, +2.59%
+     - +3.05% (missed), +2.66%, +2.58%
      - tt
      - extracted
    * - RMS error after trim, stretch
@@ -234,8 +234,9 @@ widened by the worst drift of ten trimmed mismatch samples.
 ================
 
 The curves are drawn by ``python3 -m oloid_rms.plots`` (``make plots``) from
-the run folders of ``make curves`` and of the whole sign-off run named in
-section 3. All three come from the extracted core at tt.
+the run folders of ``make curves`` (revision 3b9e41d) and of the whole
+sign-off run of revision 2dc4418, whose circuit is the one of section 3.
+All three come from the extracted core at tt.
 
 The DC transfer after trim (code 31) is shown in the following figure. Each
 point is an operating point started from the one below it.

@@ -40,10 +40,10 @@ that stay inside the core rise on met3 beside their pins, which keeps 30 to
 Every row of the specification simulates the extracted core with the
 splitter and capacitor from their schematics. The following table gives
 the worst figure of each row over the three corners (tt at 1.8 V and 27 C,
-ss_cold at 1.62 V and 0 C, ff_hot at 1.98 V and 70 C). Transistor figures
-come from `signoff run signoff/oloid_rms.toml` on revision 2dc4418, whose
-circuit this revision keeps, and model figures from `signoff sim
-signoff/oloid_rms.toml model` at the three corners on revision 1577852.
+ss_cold at 1.62 V and 0 C, ff_hot at 1.98 V and 70 C) from the clean-clone
+`.ci/run` of revision a20bb45 (`signoff run signoff/oloid_rms.toml`), for
+the transistor rows on the extracted core and for the model rows on the
+model fitted to it.
 Rows after trim use the code that the production trim picks at 27 C and
 1.8 V (31 at every corner), widened by the worst drift of ten trimmed
 mismatch samples (0.29% at ss_cold, 0.40% at ff_hot). The datasheet
@@ -53,11 +53,11 @@ mismatch samples (0.29% at ss_cold, 0.40% at ff_hot). The datasheet
 |---|---|---|---|---|
 | Function, 1 nA-RMS sine against the +-1 nA DC output | +-3% | +2.47% | ss_cold | met, extracted |
 | RMS error after trim, 1 nA sine | +-3% | +2.64% | ss_cold | met, extracted |
-| RMS error after trim, 10 nA sine | +-3% | +10.74% | ff_hot | missed, extracted (+3.00% at tt) |
+| RMS error after trim, 10 nA sine | +-3% | +10.74% | ff_hot | missed, extracted (+3.05% at tt) |
 | RMS error after trim, 1 nA triangle | +-3% | +2.80% | ss_cold | met, extracted |
 | RMS error after trim, 10 nA triangle | +-3% | +10.2% | ff_hot | missed, extracted (+2.66% at tt) |
 | RMS error after trim, 1 nA square | +-3% | +1.32% | tt | met, extracted |
-| RMS error after trim, 10 nA square | +-3% | +10.56% | ff_hot | missed, extracted (+2.59% at tt) |
+| RMS error after trim, 10 nA square | +-3% | +10.56% | ff_hot | missed, extracted (+2.58% at tt) |
 | Untrimmed gain, 30 mismatch samples a corner | +-15% | -8.00 to +15.38% | ss_cold | missed by 2 of 90 samples, extracted |
 | Output ripple, 1 nA sine | < 2.5% | 0.38% | ff_hot | met, extracted |
 | Squarer current shift under supply ripple | +-2% | -1.09% | ss_cold | met, extracted |
@@ -88,8 +88,8 @@ bypassed_signal_line (a 3 pF capacitor on a squarer input line) by the
 function row, and squarer_pair_width (the squarer's C-D pair at half the
 A-B width) by the model's crest-factor 3 row. Every unmet row stands in
 signoff/pending with its figure. The clean-clone `.ci/run` of revision
-0d92f6b took 1852 s (30.9 minutes) on this machine's 8 cores, just over the
-30 minutes aimed at; failure note 17 gives the cuts made after it.
+a20bb45 took 1640 s (27.3 minutes) on this machine's 8 cores, against 1852 s
+for revision 0d92f6b before the cuts of failure note 17.
 
 ## 2 Use
 
