@@ -118,8 +118,13 @@ MEASURED = re.compile(r"^measured code (\d+) at ([+-]1) nA in (\w+) = (\S+)$")
 POLARITIES = (("+1", "1n"), ("-1", "-1n"))
 
 
+def pin_lines(code, vdd):
+    """Control lines that set the trim pins to code at the supply vdd."""
+    return [f"alter vt{k} dc={vdd * ((code >> k) & 1)}" for k in range(trim.CODE_BITS)]
+
+
 def code_lines(code, vdd, where, polarities=POLARITIES, dump=False):
-    lines = [f"alter vt{k} dc={vdd * ((code >> k) & 1)}" for k in range(trim.CODE_BITS)]
+    lines = pin_lines(code, vdd)
     for sign, value in polarities:
         lines += [f"alter idc dc={value}", "op"]
         if dump:
@@ -169,7 +174,7 @@ def measure_codes(codes, header, netlist, folder, starts=None, corner=None, dump
         run_folder = Path(folder) / f"{where}_{'pos' if sign == '+1' else 'neg'}"
         logs.append(run_deck(text, run_folder, "trim"))
         if dump:
-            dumped[sign] = nodeset.nodeset_text(nodeset.read_nodes(run_folder / nodeset.NODES_FILE))
+            dumped[sign] = nodeset.start_from(run_folder / nodeset.NODES_FILE)
     return read_measured("\n".join(logs), codes, [where])[where], dumped
 
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from . import nodeset, trim
 from .accuracy import (POLARITIES, TRIM_TEMP, TRIM_VDD, deck, header_text, measure_codes,
-                       production_trim, reference_starts, testbench)
+                       pin_lines, production_trim, reference_starts, testbench)
 from .spice import CommandSetting, SimulationError, printed_value, run_deck
 
 # DC inputs in nA, walked outwards from 1 nA. A dc sweep with 0.25 nA steps
@@ -20,14 +20,14 @@ LEVEL = re.compile(r"^output at (\S+) nA = (\S+)$")
 
 def level_output(header, netlist, folder, code, level, start):
     """Output at one DC input, and the nodeset of its operating point."""
-    control = [f"alter vt{k} dc={TRIM_VDD * ((code >> k) & 1)}" for k in range(trim.CODE_BITS)]
-    control += [f"alter idc dc={level:.4g}n", "op", nodeset.dump_line(), "let output = i(vout)",
-                f"echo \"output at {level:.4g} nA = $&output\""]
+    control = pin_lines(code, TRIM_VDD) + [
+        f"alter idc dc={level:.4g}n", "op", nodeset.dump_line(), "let output = i(vout)",
+        f"echo \"output at {level:.4g} nA = $&output\""]
     run_folder = Path(folder) / f"level_{level:+.4g}"
     log = run_deck(deck("dc transfer", header + "\n" + start, netlist,
                         testbench(trim.NOMINAL_CODE), "\n".join(control)), run_folder, "run")
     output = printed_value(log, LEVEL, str(run_folder))
-    return output, nodeset.nodeset_text(nodeset.read_nodes(run_folder / nodeset.NODES_FILE))
+    return output, nodeset.start_from(run_folder / nodeset.NODES_FILE)
 
 
 def transfer(header, netlist, folder, code, starts):

@@ -122,7 +122,7 @@ SQUARER_POINTS = ("unit", "negative", "zero", *RATIOS, "high")
 
 def setting_lines(input_current, filter_current, code, vdd):
     lines = [f"alter idc dc={input_current:g}", f"alter isqf dc={filter_current:g}"]
-    return lines + [f"alter vt{k} dc={vdd * ((code >> k) & 1):g}" for k in range(trim.CODE_BITS)]
+    return lines + accuracy.pin_lines(code, vdd)
 
 
 def point_lines(name, input_current, filter_current, code, vdd):
@@ -195,8 +195,7 @@ def run_points(points, header, netlist, folder, vdd, response=False, scale=1.0, 
     found = read_points(log, list(points))
     for name, (input_current, filter_current, _) in points.items():
         found[name].update(input=scale * input_current, filter=scale * filter_current)
-        found[name]["start"] = nodeset.nodeset_text(
-            nodeset.read_nodes(Path(folder) / f"{name}_{nodeset.NODES_FILE}"))
+        found[name]["start"] = nodeset.start_from(Path(folder) / f"{name}_{nodeset.NODES_FILE}")
     if response:
         found["response"] = read_numbers(log, "filter response", 2)
         found["impedance"] = {level: (levels[level], complex(*read_numbers(log, f"input impedance {level}", 2)))

@@ -53,3 +53,8 @@ def read_nodes(path):
 def nodeset_text(nodes):
     """.nodeset lines that start Newton's iteration at the given voltages."""
     return "".join(f".nodeset v({name})={value:.7g}\n" for name, value in sorted(nodes.items()))
+
+
+def start_from(path):
+    """.nodeset lines of the node voltages that a run dumped at path."""
+    return nodeset_text(read_nodes(path))

@@ -99,7 +99,7 @@ def polarity_points(header, netlist, folder, sign):
                           ".endc", ".end", ""])
         run_folder = Path(folder) / point
         figures.update(read_figures(run_deck(text, run_folder, "run"), point))
-        start = nodeset.nodeset_text(nodeset.read_nodes(run_folder / nodeset.NODES_FILE))
+        start = nodeset.start_from(run_folder / nodeset.NODES_FILE)
     return figures
 
 

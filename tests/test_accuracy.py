@@ -144,3 +144,9 @@ def test_same_draw_within_print_precision(first, second):
 def test_different_draws_in_either_order(first, second):
     assert not accuracy.same_draw(first, second)
     assert not accuracy.same_draw(second, first)
+
+
+def test_pin_lines_follow_the_code_and_supply():
+    # 37 = 100101
+    lines = accuracy.pin_lines(37, 1.62)
+    assert lines[0] == "alter vt0 dc=1.62" and lines[1] == "alter vt1 dc=0.0" and lines[5] == "alter vt5 dc=1.62"

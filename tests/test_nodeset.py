@@ -43,3 +43,9 @@ def test_garbled_or_empty_file_fails(tmp_path, text):
     with pytest.raises(SimulationError):
         nodeset.read_nodes(path)
 
+
+
+def test_start_from_a_dumped_file(tmp_path):
+    path = tmp_path / "nodes.txt"
+    path.write_text(PRINTED)
+    assert nodeset.start_from(path).splitlines()[0] == ".nodeset v(ibias)=0.7522357"
