@@ -5,6 +5,7 @@ rectifier and VREF buffer loop stability on the core, Tian double injection
 .include ../cells/core.spice
 .include ../cells/bias.spice
 .include ../cells/cavg.spice
+.include ../cells/cref.spice
 
 * ---------------------------------------------------------------------------
 * Supply, reference and trim code 32
@@ -41,6 +42,7 @@ XCORE vdd 0 rsense iin vsense vref isq isq cap iout t5 t4 t3 t2 t1 t0
 +     ibrect ibvref ibsq iblpf vcn vcp hold ibtrim core
 XBIAS vdd 0 ibias ibrect ibvref ibsq iblpf vcn vcp hold ibtrim bias
 XCAVG cap 0 cavg
+XCREF vref 0 cref
 VOUT  iout 0 0.6
 
 CWIIN   iin    0 100f

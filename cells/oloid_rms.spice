@@ -4,16 +4,18 @@
 .include core.spice
 .include bias.spice
 .include cavg.spice
+.include cref.spice
 
 .subckt oloid_rms VDD VSS IIN VREF IBIAS IOUT TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 
 * ---------------------------------------------------------------------------
-* Core, splitter and averaging capacitor
+* Core, splitter and capacitors
 * ---------------------------------------------------------------------------
 XCORE  VDD VSS IIN IIN VREF VREF ISQ ISQ CAP IOUT TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 +      IBRECT IBVREF IBSQ IBLPF VCN VCP HOLD IBTRIM core
 XBIAS  VDD VSS IBIAS IBRECT IBVREF IBSQ IBLPF VCN VCP HOLD IBTRIM bias
 XCAVG  CAP VSS cavg
+XCREF  VREF VSS cref
 
 * ---------------------------------------------------------------------------
 * Estimated wire loads outside the core
