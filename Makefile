@@ -7,7 +7,7 @@ STAMP   := build/.setup
 SHELL   := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: setup sim gmid layout model test review mismatch supply-blocks crossings curves plots clean
+.PHONY: setup sim gmid layout model test review mismatch supply-blocks crossings records curves plots clean
 
 # ---------------------------------------------------------------------------
 # Pinned Python packages
@@ -87,6 +87,15 @@ crossings: setup
 	  signoff sim benches/crossings.toml $$bench --corner $(CROSSING_CORNERS) \
 	    --out build/signoff/crossings.$$bench | tee build/crossings/$$bench.txt || exit 1; \
 	done
+
+# Linearity and crest factor on the model fitted at each corner, and the
+# after-trim DC error of 30 trimmed mismatch samples at ss_cold and ff_hot.
+records: setup layout
+	mkdir -p build/records
+	signoff sim benches/records.toml model --corner tt,ss_cold,ff_hot \
+	  --out build/signoff/records.model | tee build/records/model.txt
+	signoff sim benches/records.toml trimmed --corner ss_cold,ff_hot \
+	  --out build/signoff/records.trimmed | tee build/records/trimmed.txt
 
 # ---------------------------------------------------------------------------
 # Datasheet curves: DC transfer and trim law on the extracted core at tt,

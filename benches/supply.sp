@@ -31,6 +31,7 @@ XCORE  vdd 0 iin iin vref vref isq_sq isq_lpf cap iout t5 t4 t3 t2 t1 t0
 VPROBE isq_lpf isq_sq 0
 XBIAS  vdd 0 ibias ibrect ibvref ibsq iblpf vcn vcp hold ibtrim bias
 XCAVG  cap 0 cavg
+XCREF  vref 0 cref
 
 CWIIN   iin    0 100f
 CWVREF  vref   0 100f

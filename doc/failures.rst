@@ -1283,3 +1283,88 @@ limit to serve; at half the width it reads -3.85% at ss_cold (tt and
 ff_hot met), and cf4 -7.17% (``signoff sim signoff/oloid_rms.toml model``
 on a patched copy).
 
+
+19 Rebuilt conveyors
+====================
+
+Both conveyors were rebuilt as two-node loops (architecture section 5.3):
+an inverter amplifier with both gates on the conveyor node, a follower
+into the matched pfet diode, and for the sink a common-gate device XQ on
+the amplifier output Y whose current is mirrored into an nfet line that
+drives the sink on the matched nfet diode. A diode-connected replica of
+the follower from Y to VREF makes Y's conductance rise with the current.
+The designs below were run with the stability bench on the schematic, each
+variant of the cells through a scratch copy of the sign-off configuration
+(``signoff sim`` of its ``stability`` bench, ``--corner tt`` unless
+another corner is named). The least margin is over the levels +-1 to
++-17.3 nA and both loops.
+
+19.1 Sink drive
+---------------
+
+A single inverter cannot drive an nfet common-source sink, because the
+sink needs its gate to rise when the node rises, which is the inverter's
+opposite sign. A floating complementary pair between two gate lines
+(Monticelli) failed the headroom table at ss_cold. The common-gate device
+XQ on Y gives the missing inversion with one low-impedance node (its
+drain, a pfet diode). The inverters' upper rail VH was first fed by a
+fixed current. Its voltage then moved with the inverters' current over the
+input range, so VH is now servoed by a replica inverter (rails cell).
+
+19.2 Phase margin on the schematic
+----------------------------------
+
+The first working cut had 21.7 deg at +1 nA. Its sink path gain k_s (XQ's
+current over the sink current) was about 0.9, so Y's conductance was set
+by the follower replica alone and the output pole sat near the crossover
+at about 90 kHz. Shrinking the mirror devices did not move it (16 to
+17 deg), which ruled out the mirror node. The margin follows k_s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Least margin
+     - V(IIN) - V(VREF) at +10 nA (tt)
+   * - 1
+     - XQ mirrored 1:2 into the line (k_s about 1.8)
+     - 60 deg at +1 nA, but 23 to 32 deg at -17.3 nA on the follower side
+     - not taken
+   * - 2
+     - VREF buffer replica k lowered, rectifier replica k raised to 1.5,
+       line drawn as four sink units on a full copy of XDN (s12)
+     - 61 deg over every level and corner
+     - 64 mV
+   * - 3
+     - inverters doubled (s13)
+     - 49 deg at ff_hot
+     - 37 mV
+   * - 4
+     - k_s = 3 by a 3:2 mirror of unit pfets (s17, taken)
+     - 68.75 deg at tt, 68.8 deg at ss_cold, 62.7 deg at ff_hot
+     - 47.6 mV
+
+In attempt 1 the pfet mirror was drawn as a W = 4 um diode against a
+W = 2 um copy, and the copy carried more than half of the diode's current.
+The kit's narrow-width effect makes a ratio of unequal widths wrong by
+tens of percent at these currents, so every ratio in both conveyors is now
+a count of equal units. Attempt 2 made k independent of the corner, but
+the input node missed its 50 mV at 10 nA. Attempt 4 holds both.
+
+With the taken design, V(IIN) - V(VREF) reads +5.6 and -5.9 mV at +-1 nA,
++15.7 and -13.8 mV at +-3 nA and +47.6 and -31.7 mV at +-10 nA at tt. At
++10 nA it reads 44.2 mV at ss_cold and 46.5 mV at ff_hot. The class-AB
+quiescent current is 13 to 17 pA over the corners, and the power row
+reads 0.4296 uW at tt on the schematic.
+
+19.3 The 10 nA rows at ff_hot
+-----------------------------
+
+On the schematic the 10 nA rows now read +1.99% (sine), +2.49% (triangle)
+and -0.82% (square) at ff_hot after trim, drift included, against +10.2 to
++10.7% with the earlier loops on the extraction (``signoff sim`` of the
+accuracy bench at ff_hot on a scratch configuration with the core's
+schematic). The 1 nA rows read -1.36%, -0.76% and -1.46%. The 300 pA
+stretch row reads -8.99% there, against -7.47% for the earlier design
+extracted.

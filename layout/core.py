@@ -58,6 +58,7 @@ RISER_PITCH = 0.90
 IMPLANT     = 0.30      # implant beyond diffusion, above and below
 WELL        = 0.50      # nwell beyond p diffusion and n tap
 ROW_SPACE   = 1.50      # channel top to the next row's diffusion
+BAND_GAP    = 2.50      # between rows that share a band
 MAX_FINGER  = 14.0      # widest finger
 BIN_EDGES   = (0.55, 1.0, 3.0, 5.0, 7.0)
 MIN_FINGER  = 0.42
@@ -325,6 +326,7 @@ class Row:
     y: float = 0.0
     tracks: dict = field(default_factory=dict)
     channel_y: float = 0.0
+    section: str = "rows"
 
 
 class BlockPlan:
@@ -334,7 +336,16 @@ class BlockPlan:
         self.devices = {d.name.upper(): d for d in subckt.devices}
         self.nets = nets
         self.used = set()
-        self.groups = {"nfet": [], "pfet": [], "mim": []}
+        self.groups = {}
+        self.section = "rows"
+
+    def start(self, section):
+        """Later groups fold into rows of their own, tagged with section."""
+        self.section = section
+
+    def add(self, kind, group):
+        kinds = self.groups.setdefault(self.section, {"nfet": [], "pfet": [], "mim": []})
+        kinds[kind].append(group)
 
     def kind_of(self, device):
         return {"nfet_01v8": "nfet", "pfet_01v8": "pfet", "cap_mim_m3_1": "mim"}.get(device.kind, "other")
@@ -356,7 +367,7 @@ class BlockPlan:
             return
         if len(kinds) != 1:
             raise SystemExit(f"matched devices {sets} mix kinds")
-        self.groups[kinds.pop()].append(centroid_row(groups))
+        self.add(kinds.pop(), centroid_row(groups))
 
     def ordered(self, names):
         """Unmatched devices placed in the given order."""
@@ -364,7 +375,7 @@ class BlockPlan:
             device = self.devices.get(name)
             if device is not None and name not in self.used:
                 self.used.add(name)
-                self.groups[self.kind_of(device)].append(element_of(device, self.nets))
+                self.add(self.kind_of(device), element_of(device, self.nets))
 
     def stems(self, pattern):
         """Parallel units named STEM_N, one set for each stem."""
@@ -380,8 +391,9 @@ class BlockPlan:
         rest = [d for n, d in self.devices.items() if n not in self.used]
         self.used.update(d.name.upper() for d in rest)
         units = [element_of(d, self.nets) for d in rest]
+        self.section = "rows"
         for group in sorted(units, key=lambda g: -g[0].w):
-            self.groups[self.kind_of_element(group[0])].append(group)
+            self.add(self.kind_of_element(group[0]), group)
 
     @staticmethod
     def kind_of_element(element):
@@ -390,8 +402,11 @@ class BlockPlan:
     def rows(self, width=ROW_WIDTH):
         self.rest()
         rows = []
-        for kind in ("nfet", "pfet", "mim"):
-            rows += fold(kind, self.groups[kind], width)
+        for section, kinds in self.groups.items():
+            for kind in ("nfet", "pfet", "mim"):
+                for row in fold(kind, kinds[kind], width):
+                    row.section = section
+                    rows.append(row)
         return rows
 
 
@@ -416,45 +431,47 @@ def finish_row(kind, elements):
                + [dummy_like(elements[-1]), tap_for(kind)])
 
 
-AMPLIFIER_MATCHES = [
-    ["XI1", "XI2"],
-    ["XA1", "XA2"],
-    ["XC1", "XC2"],
-    ["XIT1", "XIT2"],
-    ["XB1", "XS2", "XSC", "XB2", "XSD", "XS3"],
-    ["XNC", "XND", "XNO"],
-    ["XNOC", "XNCC"],
-    ["XA3", "XC3"],
-    ["XIL1", "XIL2"],
-    ["XPC1", "XPD", "XPO", "XPC2"],
-    ["XF1", "XFD", "XF2"],
-    ["XPC1C", "XPOC", "XFDC", "XF1C", "XF2C", "XPC2C"],
-    ["XA4", "XA5"],
-    ["XPF", "XPB", "XPR"],
-    ["XQA", "XQC"],
-]
+def conveyor_block(plan, mirror=False):
+    # loop devices, in rows of their own beside the other conveyor's
+    plan.start("loop")
+    plan.ordered(["XINA", "XINB"])
+    plan.ordered(["XQ"])
+    plan.matched_sets([["XMSA", "XMSB"], ["XRFA", "XRFB", "XRFC"]])
+    plan.matched_sets([["XNDA", "XNDB", "XNDC", "XNDD"], ["XMK"], ["XNFC"]])
+    plan.ordered(["XIPA", "XIPB"])
+    plan.matched_sets([["XPDA", "XPDB", "XPDC", "XPD"], ["XPCA", "XPCB"]])
 
+    # The VREF buffer is drawn mirrored, so that FORCE_VREF, which the
+    # rectifier's replica shares, stays at the join of the two loops.
+    if mirror:
+        for groups in plan.groups["loop"].values():
+            groups.reverse()
 
-def rectifier_block(plan):
-    # loop devices first, so that both rows start with them and the
-    # high-impedance nodes stay short
-    plan.matched(["XA1", "XA2"], units=2)
-    plan.matched(["XC1", "XC2"], units=2)
-    plan.matched(["XA3", "XC3"], units=2)
-    plan.ordered(["XLA", "XLB", "XLRA", "XLRB", "XAN", "XND", "XMK", "XMS", "XNFC", "XM0", "XM0S"])
-    plan.matched(["XA4", "XA5"], units=2)
-    plan.ordered(["XM1", "XM1R", "XT", "XAP", "XPD", "XPO"])
-    plan.matched(["XPF", "XPB", "XPR"], units=1)
-    plan.matched(["XQA", "XQC"], units=2)
-    plan.matched(["XI1", "XI2"], units=2)
-    plan.matched(["XIL1", "XIL2"], units=2)
-    for names in AMPLIFIER_MATCHES:
-        plan.matched(names, units=2 if len(names) == 2 else 1)
+    # matched diodes and their copies
+    plan.start("rows")
+    plan.matched(["XDN", "XNF", "XDNR"], units=2)
+    plan.matched(["XDP", "XPA1", "XPA2"], units=2)
+    plan.matched(["XDPC", "XPA1C", "XPA2C"], units=2)
     return plan.rows()
 
 
+def rectifier_block(plan):
+    return conveyor_block(plan)
+
+
 def vref_block(plan):
-    return rectifier_block(plan)
+    return conveyor_block(plan, mirror=True)
+
+
+def rails_block(plan):
+    plan.ordered(["XBA1", "XBA2", "XS3", "XBB1", "XBB2", "XXS", "XRIN"])
+    plan.ordered(["XPB", "XTB", "XIR2", "XRIP"])
+
+    # tall devices and bypass, apart so the small ones keep short gate runs
+    plan.start("bulk")
+    plan.ordered(["XGN1", "XGN2", "XCA", "XCB", "XCT", "XCN", "XCH1"])
+    plan.ordered(["XHF", "XCP", "XCX"])
+    return plan.rows()
 
 
 def squarer_block(plan):
@@ -515,6 +532,7 @@ def trim_block(plan):
 
 
 BLOCKS = {
+    "rails":     rails_block,
     "rectifier": rectifier_block,
     "vref":      vref_block,
     "squarer":   squarer_block,
@@ -658,16 +676,28 @@ class CoreLayout:
 
     # placement ------------------------------------------------------------
     def place_rows(self):
-        self.rows = []
+        # Loop rows of the two conveyors share a band, side by side, and the
+        # loop bands come ahead of every other row.
+        loops, others = {}, []
         for name, _, rows in self.blocks:
             for row in rows:
-                x = 0.0
+                row.block = name
+                if row.section == "loop":
+                    loops.setdefault(row.kind, []).append(row)
+                else:
+                    others.append([row])
+        self.bands = list(loops.values()) + others
+        self.rows = [row for band in self.bands for row in band]
+
+        for band in self.bands:
+            x = 0.0
+            for row in band:
+                gap = CAP_GAP if row.kind == "mim" else ISLAND_GAP
                 for element in row.elements:
                     x -= element.left
                     element.x = x
-                    x += element.right + (CAP_GAP if row.kind == "mim" else ISLAND_GAP)
-                row.block = name
-                self.rows.append(row)
+                    x += element.right + gap
+                x += BAND_GAP - gap
         self.width = max(r.elements[-1].x + r.elements[-1].right for r in self.rows)
 
     def row_geometry(self, row):
@@ -687,53 +717,59 @@ class CoreLayout:
     def route(self):
         ports = set(self.core.ports)
         channels, pin_x = {}, {}
-        for index, row in enumerate(self.rows):
-            for _, x, _, net in self.pins(row):
-                channels.setdefault(net, set()).add(index)
-                pin_x.setdefault(net, []).append(x)
-        self.risered = {net for net, rows in channels.items() if len(rows) > 1 or net in ports}
+        for index, band in enumerate(self.bands):
+            for row in band:
+                for _, x, _, net in self.pins(row):
+                    channels.setdefault(net, set()).add(index)
+                    pin_x.setdefault(net, []).append(x)
+        self.risered = {net for net, bands in channels.items() if len(bands) > 1 or net in ports}
         self.riser_x0 = snap(self.width + 2.0)
 
         # local risers
         # A net that stays inside the core rises beside its own pins, so the
         # high-impedance loop nodes carry tens of um of met2, not a run to
-        # the right edge. Core ports keep their columns at the right edge.
+        # the right edge. Core ports keep their columns at the right edge,
+        # except the conveyor nodes, which rise and are labelled in the loop.
+        loop = {index for index, band in enumerate(self.bands) if band[0].section == "loop"}
+        edge = {net for net in ports if not channels.get(net) or not channels[net] <= loop}
         self.local = {}
         placed = []
         mims = [(index, e.x - 1.5, e.x + e.width + 1.5)
-                for index, row in enumerate(self.rows) if row.kind == "mim"
+                for index, band in enumerate(self.bands) for row in band if row.kind == "mim"
                 for e in row.elements]
-        for net in sorted(self.risered - ports, key=lambda n: (-len(channels[n]), n)):
-            low_row, high_row = min(channels[net]), max(channels[net])
+        for net in sorted(self.risered - edge, key=lambda n: (-len(channels[n]), n)):
+            low_band, high_band = min(channels[net]), max(channels[net])
             xs = sorted(pin_x[net])
             ideal = xs[len(xs) // 2]
             for step in range(4000):
                 x = snap(ideal + (step + 1) // 2 * RISER_PITCH * (1 if step % 2 else -1))
                 if x < 0.5 or x > self.width - 0.5:
                     continue
-                if any(abs(x - px) < RISER_PITCH and pl <= high_row and low_row <= ph
+                if any(abs(x - px) < RISER_PITCH and pl <= high_band and low_band <= ph
                        for px, pl, ph in placed):
                     continue
-                if any(low_row < index <= high_row and left < x < right for index, left, right in mims):
+                if any(low_band < index <= high_band and left < x < right for index, left, right in mims):
                     continue
                 break
             else:
                 raise SystemExit(f"no riser column for {net}")
-            placed.append((x, low_row, high_row))
+            placed.append((x, low_band, high_band))
             self.local[net] = x
 
-        # left-edge track assignment; port nets run to the right edge
+        # left-edge track assignment, a band at a time
+        # Edge nets run to the right edge. Each row of a band keeps only its
+        # own nets' tracks, so the vias to a row's pins are drawn by that row.
         y = 0.0
-        for row in self.rows:
+        for band in self.bands:
             spans = {}
-            for _, x, _, net in self.pins(row):
-                low, high = spans.get(net, (x, x))
-                spans[net] = (min(low, x), max(high, x))
+            for row in band:
+                for _, x, _, net in self.pins(row):
+                    low, high = spans.get(net, (x, x))
+                    spans[net] = (min(low, x), max(high, x))
             for net, (low, high) in spans.items():
                 if net in self.local:
                     spans[net] = (min(low, self.local[net]), max(high, self.local[net]))
-            tracks = []
-            row.tracks = {}
+            tracks, assigned = [], {}
             for net, (low, high) in sorted(spans.items(), key=lambda item: item[1][0]):
                 end = math.inf if net in self.risered and net not in self.local else high + 0.3
                 for number, last in enumerate(tracks):
@@ -743,11 +779,14 @@ class CoreLayout:
                 else:
                     number = len(tracks)
                     tracks.append(end)
-                row.tracks[net] = (number, low - 0.3, high + 0.3)
-            height, top = self.row_geometry(row)
-            row.y = snap(y + ENDCAP + 0.5)
-            row.channel_y = snap(row.y + top + 0.6)
-            y = row.channel_y + len(tracks) * TRACK_PITCH + ROW_SPACE
+                assigned[net] = (number, low - 0.3, high + 0.3)
+            row_y = snap(y + ENDCAP + 0.5)
+            channel_y = snap(row_y + max(self.row_geometry(row)[1] for row in band) + 0.6)
+            for row in band:
+                nets = {net for _, _, _, net in self.pins(row)}
+                row.tracks = {net: track for net, track in assigned.items() if net in nets}
+                row.y, row.channel_y = row_y, channel_y
+            y = channel_y + len(tracks) * TRACK_PITCH + ROW_SPACE
         self.height = y
 
         # riser columns by vertical span

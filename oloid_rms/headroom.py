@@ -16,6 +16,8 @@ ROOT = Path(__file__).resolve().parent.parent
 LEAST_CURRENT = 1e-12
 # DC inputs: the 1 nA RMS level and the peak of the 10 nA triangle
 INPUTS = {"p1": "1n", "m1": "-1n", "p17": "17.3n", "m17": "-17.3n"}
+# blocks of the conveyor headroom table
+CONVEYORS = ("rails", "rectifier", "vref")
 
 
 def probes(text=None):
@@ -26,6 +28,7 @@ def probes(text=None):
 
 
 LINE = re.compile(r"^margin (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)$")
+ROW = re.compile(r"^branch (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)$")
 
 
 def margins(header, netlist, folder):
@@ -40,6 +43,47 @@ def margins(header, netlist, folder):
     log = run_deck(deck("headroom", header, netlist, testbench(NOMINAL_CODE), "\n".join(control)),
                    folder, "headroom")
     return least_margins(log, len(devices) * len(INPUTS))
+
+
+def branches(header, netlist, folder, blocks=CONVEYORS):
+    """VGS, VDS, VDSsat and current of every transistor of the blocks at each input."""
+    devices = [d for d in probes(netlist + "\n" + top_text()) if d[0] in blocks]
+    if not devices:
+        raise SimulationError(f"no transistors of {', '.join(blocks)}")
+    control = []
+    for case, current in INPUTS.items():
+        control += [f"alter idc dc={current}", "op"]
+        for k, (cell, device, name) in enumerate(devices):
+            control += [f"let vgs_{k} = abs(@{name}[vgs])", f"let vds_{k} = abs(@{name}[vds])",
+                        f"let sat_{k} = abs(@{name}[vdsat])", f"let id_{k} = abs(@{name}[id])",
+                        f"echo \"branch {case} {cell} {device} $&vgs_{k} $&vds_{k} $&sat_{k} $&id_{k}\""]
+    log = run_deck(deck("branches", header, netlist, testbench(NOMINAL_CODE), "\n".join(control)),
+                   folder, "branches")
+    return branch_rows(log, len(devices) * len(INPUTS))
+
+
+def branch_rows(log, expected):
+    """{(block, device): (least VDS - VDSsat, case, VGS, VDS, VDSsat, current)} over the inputs
+    at which the device conducts; a device that never conducts keeps its first case."""
+    rows, found = {}, 0
+    for line in log.splitlines():
+        match = ROW.match(line.strip())
+        if not match:
+            continue
+        found += 1
+        case, cell, device = match.group(1), match.group(2), match.group(3)
+        try:
+            vgs, vds, sat, current = (float(match.group(k)) for k in range(4, 8))
+        except ValueError:
+            raise SimulationError(f"unparsed branch '{line.strip()}'")
+        entry = (vds - sat, case, vgs, vds, sat, current)
+        key = (cell, device)
+        if key not in rows or (current >= LEAST_CURRENT and
+                               (rows[key][5] < LEAST_CURRENT or entry[0] < rows[key][0])):
+            rows[key] = entry
+    if found != expected:
+        raise SimulationError(f"{found} branches read, {expected} expected")
+    return rows
 
 
 def least_margins(log, expected):
@@ -66,11 +110,21 @@ def least_margins(log, expected):
     return least
 
 
+def print_branches(rows):
+    print(f"{'block':<10} {'device':<7} {'case':<4} {'VGS mV':>7} {'VDS mV':>7} {'VDSsat mV':>9} {'margin mV':>9} {'I nA':>8}")
+    for (cell, device), (margin, case, vgs, vds, sat, current) in sorted(rows.items()):
+        print(f"{cell:<10} {device:<7} {case:<4} {1e3 * vgs:7.0f} {1e3 * vds:7.0f} {1e3 * sat:9.0f} "
+              f"{1e3 * margin:9.0f} {1e9 * current:8.3g}")
+
+
 def main():
     try:
         header = header_text(os.environ["SIGNOFF_HEADER"])
         netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
         folder = Path(os.environ.get("SIGNOFF_DIR", "build/headroom"))
+        if "--branches" in sys.argv[1:]:
+            print_branches(branches(header, netlist, folder))
+            return 0
         least = margins(header, netlist, folder)
     except (KeyError, SimulationError) as error:
         print(f"headroom: {error}", file=sys.stderr)

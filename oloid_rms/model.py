@@ -40,6 +40,11 @@ PULSE_HOLD = 1e-3
 PULSE_WINDOW = (50e-3, 70e-3)
 MODEL_STEP = 0.5e-6
 
+# long records: level sweep and crest factors beyond the rows
+RECORD_LEVELS = {"100p": 100e-12, "300p": 300e-12, "1n": 1e-9, "3n": 3e-9, "10n": 10e-9, "30n": 30e-9}
+RECORD_WAVEFORMS = ("sine", "square")
+RECORD_CREST_FACTORS = tuple(range(1, 11))
+
 # in the order of the parameter file
 PARAMETERS = (
     "vref_level", "c_in", "iq", "i_floor", "v_slope", "tau_trip", "gain_neg", "gain_fb",
@@ -554,6 +559,26 @@ def model_sine_average(osdi, params, code, vdd, temp, folder):
     return read_average(run_deck(text, Path(folder) / "sine_model", "run"), "model sine")
 
 
+def model_level_error(waveform, label, osdi, params, code, vdd, temp, folder):
+    rms = RECORD_LEVELS[label]
+    text = model_deck(f"model {waveform}, {label}A RMS", osdi, params, code, vdd, temp,
+                      accuracy.source_line(waveform, rms), accuracy.STOP, accuracy.WINDOW)
+    log = run_deck(text, Path(folder) / f"{waveform}_{label}", "run")
+    return error_pct(read_average(log, f"{waveform} at {label}A"), rms)
+
+
+def records(pool, osdi, params, code, vdd, temp, folder):
+    """Error after trim against level (sine and square) and against crest
+    factor, all on the model; {figure name: error in %}."""
+    jobs = {f"record_{waveform}_{label}_err_pct":
+            pool.submit(model_level_error, waveform, label, osdi, params, code, vdd, temp, folder / "records")
+            for waveform in RECORD_WAVEFORMS for label in RECORD_LEVELS}
+    jobs.update({f"record_cf{cf}_err_pct":
+                 pool.submit(model_pulse_error, cf, osdi, params, code, vdd, temp, folder / "records")
+                 for cf in RECORD_CREST_FACTORS})
+    return {name: job.result() for name, job in jobs.items()}
+
+
 def error_pct(measured, reference):
     if not (math.isfinite(measured) and math.isfinite(reference) and reference > 0):
         raise ModelError(f"cannot compare {measured!r} with {reference!r}")
@@ -617,6 +642,7 @@ def main():
                       for cf in CREST_FACTORS}
             model_sine = model_sine_average(osdi, params, code, vdd, temp, folder)
             errors = {cf: job.result() for cf, job in pulses.items()}
+            recorded = records(pool, osdi, params, code, vdd, temp, folder) if "--records" in sys.argv[1:] else {}
         except (SimulationError, trim.TrimError) as error:
             print(f"model: {error}", file=sys.stderr)
             pool.shutdown(cancel_futures=True)
@@ -632,6 +658,8 @@ def main():
     print(f"transistor_sine_na = {transistor_sine * 1e9:.6g}")
     print(f"model_sine_na = {model_sine * 1e9:.6g}")
     print(f"agree_pct = {error_pct(model_sine, transistor_sine):.4g}")
+    for name, error in recorded.items():
+        print(f"{name} = {error:.4g}")
     return 0
 
 

@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 import pytest
 
-from oloid_rms.headroom import least_margins, probes
+from oloid_rms.headroom import branch_rows, least_margins, probes
 from oloid_rms.spice import SimulationError
 
 LOG = """
@@ -37,4 +37,34 @@ def test_missing_or_garbled_margins_fail():
 
 def test_every_block_of_the_top_has_transistors():
     cells = {cell for cell, _, _ in probes()}
-    assert {"rectifier", "vref", "squarer", "lpf", "outmirror", "trim", "bias"} <= cells
+    assert {"rails", "rectifier", "vref", "squarer", "lpf", "outmirror", "trim", "bias"} <= cells
+
+
+BRANCHES = """
+branch p1 rectifier xmk 0.60 0.30 0.08 1e-9
+branch p17 rectifier xmk 0.70 0.12 0.09 17e-9
+branch m1 rectifier xmk 0.20 0.05 0.08 1e-15
+branch p1 rectifier xmsa 0.30 0.90 0.07 1e-15
+branch m17 rectifier xmsa 0.61 0.40 0.09 17e-9
+"""
+
+
+def test_branch_rows_known_answer():
+    rows = branch_rows(BRANCHES, 5)
+    margin, case, vgs, vds, sat, current = rows[("rectifier", "xmk")]
+    # least margin over the cases where it conducts, with that case's VGS
+    assert margin == pytest.approx(0.03)
+    assert (case, vgs, current) == ("p17", pytest.approx(0.70), pytest.approx(17e-9))
+    assert rows[("rectifier", "xmsa")][:2] == (pytest.approx(0.31), "m17")
+
+
+def test_branch_rows_in_either_order():
+    reversed_log = "\n".join(reversed(BRANCHES.strip().splitlines()))
+    assert branch_rows(reversed_log, 5) == branch_rows(BRANCHES, 5)
+
+
+def test_missing_or_garbled_branches_fail():
+    with pytest.raises(SimulationError):
+        branch_rows(BRANCHES, 4)
+    with pytest.raises(SimulationError):
+        branch_rows(BRANCHES.replace("0.61", "x"), 5)

@@ -247,3 +247,44 @@ def test_point_that_never_converges_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(model, "run_points", fake_run)
     with pytest.raises(model.ModelError, match="scale 0.97"):
         model.run_nudged({"unit": model.SETTINGS["unit"]}, "", "", tmp_path, 1.8)
+
+
+# ---------------------------------------------------------------------------
+# Long records
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("label, output, error", [("1n", 1.05e-9, 5.0), ("100p", 0.95e-10, -5.0),
+                                                  ("30n", 15e-9, -50.0)])
+def test_level_record_against_its_own_rms(monkeypatch, tmp_path, label, output, error):
+    monkeypatch.setattr(model, "run_deck", lambda text, folder, name: f"average_output = {output:g}\n")
+    figure = model.model_level_error("sine", label, "m.osdi", sample_parameters(), 32, 1.8, 27, tmp_path)
+    assert figure == pytest.approx(error, abs=1e-6)
+
+
+@pytest.mark.parametrize("log", ["", "average_output = nan\n", "average_output = 1n 2n\n"])
+def test_level_record_without_an_output_fails(monkeypatch, tmp_path, log):
+    monkeypatch.setattr(model, "run_deck", lambda text, folder, name: log)
+    with pytest.raises(SimulationError):
+        model.model_level_error("square", "3n", "m.osdi", sample_parameters(), 32, 1.8, 27, tmp_path)
+
+
+class InlinePool:
+    class Done:
+        def __init__(self, value):
+            self.value = value
+
+        def result(self):
+            return self.value
+
+    def submit(self, function, *args):
+        return self.Done(function(*args))
+
+
+def test_records_keep_each_figure_under_its_own_name(monkeypatch, tmp_path):
+    monkeypatch.setattr(model, "model_level_error",
+                        lambda waveform, label, *rest: model.RECORD_LEVELS[label] * (1e9 if waveform == "sine" else -1e9))
+    monkeypatch.setattr(model, "model_pulse_error", lambda cf, *rest: 0.5 * cf)
+    figures = model.records(InlinePool(), "m.osdi", sample_parameters(), 32, 1.8, 27, tmp_path)
+    assert figures["record_sine_10n_err_pct"] == pytest.approx(10.0)
+    assert figures["record_square_300p_err_pct"] == pytest.approx(-0.3)
+    assert figures["record_cf7_err_pct"] == pytest.approx(3.5)
+    assert len(figures) == 2 * len(model.RECORD_LEVELS) + len(model.RECORD_CREST_FACTORS)
