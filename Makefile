@@ -7,7 +7,7 @@ STAMP   := build/.setup
 SHELL   := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: setup sim gmid layout model test review mismatch supply-blocks crossings records curves plots clean
+.PHONY: setup sim gmid layout model test review mismatch stability-mismatch breakdown supply-blocks crossings records curves plots clean
 
 # ---------------------------------------------------------------------------
 # Pinned Python packages
@@ -54,7 +54,7 @@ test: setup layout model
 # ---------------------------------------------------------------------------
 # Block benches of the design review, logged to build/review
 # ---------------------------------------------------------------------------
-REVIEW_BENCHES := rectifier_dc rectifier_step squarer lpf bias trim
+REVIEW_BENCHES := rectifier_dc rectifier_step input_node squarer lpf bias trim
 
 review: setup
 	mkdir -p build/review
@@ -62,20 +62,37 @@ review: setup
 	  signoff sim benches/review.toml $$bench --corner tt | tee build/review/$$bench.txt || exit 1; \
 	done
 	signoff sim benches/review.toml headroom --corner ss_cold | tee build/review/headroom.txt
+	signoff sim benches/review.toml branches --corner ss_cold,tt,ff_hot --out build/signoff/branches \
+	  | tee build/review/branches.txt
 	signoff sim benches/review_gmin.toml function --corner tt | tee build/review/function_gmin.txt
 
 # ---------------------------------------------------------------------------
 # Longer records, outside CI
 # ---------------------------------------------------------------------------
-# Each block's share of sigma(G) from threshold sensitivities, the squarer
-# current shift with the ripple on one block's supply at a time, and each
-# block's shortest bench at the crossings of the ranges.
-CROSSING_BENCHES := rectifier_dc input_node squarer lpf bias trim
+# Each block's share of sigma(G) from threshold sensitivities, the phase
+# margin over ten mismatch samples, each block's share of the sine against
+# DC error at ss_cold, the squarer current shift with the ripple on one
+# block's supply at a time, and each block's shortest bench at the
+# crossings of the ranges.
+CROSSING_BENCHES := rectifier_dc rectifier_step input_node squarer lpf bias trim
 CROSSING_CORNERS := ss_cold,ff_hot_low,ss_cold_passive_low,ff_hot_passive_high
 
 mismatch: setup
 	mkdir -p build/review
 	signoff sim benches/review.toml mismatch --corner ss_cold -j 4 | tee build/review/mismatch.txt
+
+# Each sample's run uses two ngspice threads, hence -j 1. The last line is
+# the sample of least margin.
+stability-mismatch: setup layout
+	mkdir -p build/review
+	signoff sim $(CONFIG) stability --corner ss_cold,ff_hot --samples 10 -j 1 \
+	  --out build/signoff/stability_mismatch | tee build/review/stability_mismatch.txt
+	grep -H '^pm_deg = ' build/signoff/stability_mismatch/spec/stability/*_sample_*/command.log \
+	  | sort -g -t= -k2 | head -1 | tee -a build/review/stability_mismatch.txt
+
+breakdown: setup
+	mkdir -p build/review
+	signoff sim benches/review.toml breakdown --corner ss_cold | tee build/review/breakdown.txt
 
 supply-blocks: setup
 	mkdir -p build/review

@@ -106,7 +106,7 @@ echo "vcn_couple = $&vcn_couple"
 echo "na_couple = $&na_couple"
 
 * start-up from a 1 ms supply ramp, every node from zero
-save i(vmrect) i(vmvref) i(vmsq) i(vmlpf) v(hold) i(vmtrim) v(vdd) v(xdut.s) v(xdut.k) v(vcn) v(vcp) v(xdut.pg)
+save i(vmrect) i(vmvref) i(vmsq) i(vmlpf) v(hold) i(vmtrim) v(vdd) v(xdut.s) v(xdut.k) v(vcn) v(vcp) v(xdut.pg) v(xdut.d)
 save @m.xdut.xmk1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xmk2.msky130_fd_pr__nfet_01v8[id]
 save @m.xdut.xmk3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xmk4.msky130_fd_pr__pfet_01v8[id]
 save @m.xdut.xmsd.msky130_fd_pr__pfet_01v8[id] @m.xdut.xmsi_p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xmsj_p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xmsk.msky130_fd_pr__nfet_01v8[id]
@@ -127,13 +127,16 @@ let startup_pa = ik[n] * 1e12
 echo "start_us = $&start_us"
 echo "startup_pa = $&startup_pa"
 * filter hold: released after the bias has settled
-meas tran hold_fall when v(hold)=0.9 fall=last
+* The release is taken at half the final supply, because HOLD swings from
+* rail to rail and a fixed level sits off centre at 1.62 V and at 1.98 V.
+let hold_trip = v(vdd)[n] / 2
+meas tran hold_fall when v(hold)=$&hold_trip fall=last
 let hold_release_us = hold_fall * 1e6
 let hold_margin_us = hold_release_us - start_us
 let ibtrim_na = i(vmtrim)[n] * 1e9
 echo "hold_release_us = $&hold_release_us"
 echo "hold_margin_us = $&hold_margin_us"
 echo "ibtrim_na = $&ibtrim_na"
-wrdata startup.txt i(vmrect) i(vmvref) i(vmsq) i(vmlpf) v(vdd) v(xdut.s) v(xdut.k) v(vcn) v(vcp) v(xdut.pg)
+wrdata startup.txt i(vmrect) i(vmvref) i(vmsq) i(vmlpf) v(vdd) v(xdut.s) v(xdut.k) v(vcn) v(vcp) v(xdut.pg) v(hold) v(xdut.d)
 .endc
 .end

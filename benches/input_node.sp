@@ -3,8 +3,10 @@ rectifier and VREF buffer input node with the real squarer and splitter
 * input_node.sp   signal share lost to the source at DC and 1 kHz
 * ---------------------------------------------------------------------------
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/rails.spice
 .include ../cells/rectifier.spice
 .include ../cells/vref.spice
+.include ../cells/cref.spice
 .include ../cells/squarer.spice
 .include ../cells/bias.spice
 .option abstol=1e-15 gmin=1e-15
@@ -45,13 +47,15 @@ RSRC  vref iin 1G
 CSRC  vref iin 0.5p
 CWI   iin 0 0.1p
 CWV   vref 0 0.1p
+XCREF vref 0 cref
 
 * ---------------------------------------------------------------------------
-* Loops, with the signed output current through the force port
+* Loops and their rails, with the signed output current through the force port
 * ---------------------------------------------------------------------------
-VFM   iin force 0
-XREC  vddl 0 iin force abs1 abs2 ibr vcn vcp rectifier
-XREF  vddl 0 vref vref ibv vcn vcp vref
+VFM    iin force 0
+XRAILS vddl 0 ibr ibv vh vt vbn rails
+XREC   vddl 0 iin force abs1 abs2 vref vh vbn vcp rectifier
+XREF   vddl 0 vref vref vh vbn vref
 
 * ---------------------------------------------------------------------------
 * Squarer load
@@ -70,7 +74,7 @@ option noinit
 save i(vim) i(vfm) i(vddl) v(iin) v(vref)
 
 * ---------------------------------------------------------------------------
-* Supply current of both loops at zero input
+* Supply current of both loops and the rails at zero input
 * ---------------------------------------------------------------------------
 op
 let iq_loops = i(vddl) * 1e9
@@ -78,28 +82,34 @@ echo "loops_supply_zero_na = $&iq_loops"
 destroy all
 
 * ---------------------------------------------------------------------------
-* Share at DC, mean of both polarities
+* IIN level against VREF and share at DC, mean of both polarities
 * ---------------------------------------------------------------------------
-foreach level 1n 10n
-  alterparam irms = $level
-  alterparam adc = $level
+foreach step 1 3 10
+  alterparam irms = {$step}n
+  alterparam adc = {$step}n
   reset
   op
   let pos = 1 - abs(i(vfm)) / abs(i(vim))
   set pos = "$&pos"
+  let vin = (v(iin) - v(vref)) * 1e3
+  echo "vin_p{$step} = $&vin"
   destroy all
-  alterparam adc = -$level
+  alterparam adc = -{$step}n
   reset
   op
   let neg = 1 - abs(i(vfm)) / abs(i(vim))
   set neg = "$&neg"
+  let vin = (v(iin) - v(vref)) * 1e3
+  echo "vin_m{$step} = $&vin"
   destroy all
   let share = 50 * ($pos + $neg)
-  echo "share_dc_{$level}_pct = $&share"
-  if $level eq 1n
+  if $step = 1
     set share_1n = "$&share"
-  else
+    echo "share_dc_1n_pct = $&share"
+  end
+  if $step = 10
     set share_10n = "$&share"
+    echo "share_dc_10n_pct = $&share"
   end
 end
 alterparam adc = 0

@@ -3,20 +3,22 @@ rectifier and VREF buffer DC sweep
 * rectifier_dc.sp   rectifier transfer and IIN level over the input range
 * ---------------------------------------------------------------------------
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/rails.spice
 .include ../cells/rectifier.spice
 .include ../cells/vref.spice
+.include ../cells/cref.spice
 .option abstol=1e-15 gmin=1e-15
 
-* supply and cascode lines
+* supply and cascode line
 VDD  vdd 0 {vdd}
-VCN  vcn 0 0.6
 VCP  vcp 0 {vdd-0.8}
 
-* bias currents, 100 GOhm each
+* IBRECT and IBVREF into the rails, 100 GOhm each
 IBR  vdd ibr 5n
 RBR  vdd ibr 100G
 IBV  vdd ibv 5n
 RBV  vdd ibv 100G
+XRL  vdd 0 ibr ibv vh vt vbn rails
 
 * input source returned to VREF, plus IIN wiring
 IIN  vref nin 0
@@ -27,8 +29,9 @@ CWI  iin 0 0.1p
 CWV  vref 0 0.1p
 
 VFM  iin force 0
-XREC vdd 0 iin force abs1 abs2 ibr vcn vcp rectifier
-XREF vdd 0 vref vref ibv vcn vcp vref
+XREC vdd 0 iin force abs1 abs2 vref vh vbn vcp rectifier
+XREF vdd 0 vref vref vh vbn vref
+XCR  vref 0 cref
 
 * squarer input diodes, each behind a 0 V ammeter
 VA1  abs1 da1 0

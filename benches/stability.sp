@@ -35,6 +35,10 @@ IPR  0 rsense    dc 0 ac 0
 VPV  vsense vref dc 0 ac 0
 IPV  0 vsense    dc 0 ac 0
 
+* Each loop's conveyor node and inverter output also get an AC current
+* source and an idle hold capacitor, added by oloid_rms.stability, because
+* the inverter output's name differs between schematic and extraction.
+
 * ---------------------------------------------------------------------------
 * Converter as in the top, with the loop-break ports apart
 * ---------------------------------------------------------------------------

@@ -1,5 +1,15 @@
 * oloid-rms supply ripple on one block's supply at a time, 1 nA DC
 * The leaf blocks are wired as in the core, each from its own supply source.
+.include ../cells/rails.spice
+.include ../cells/rectifier.spice
+.include ../cells/vref.spice
+.include ../cells/squarer.spice
+.include ../cells/lpf.spice
+.include ../cells/outmirror.spice
+.include ../cells/trim.spice
+.include ../cells/bias.spice
+.include ../cells/cavg.spice
+.include ../cells/cref.spice
 
 * ---------------------------------------------------------------------------
 * Supplies
@@ -7,7 +17,8 @@
 * A block's ripple is switched on by its parameter, one block at a time.
 * Each ripple starts from VDD itself, because the transient's operating point
 * takes a source's value at time zero.
-.param arect=0 avref=0 asq=0 alpf=0 aout=0 atrim=0 abias=0
+.param arails=0 arect=0 avref=0 asq=0 alpf=0 aout=0 atrim=0 abias=0
+VRAILS vrails 0 dc {vdd} pwl(0 {vdd} 1n {vdd + 0.025 * arails} 500n {vdd + 0.025 * arails} 501n {vdd - 0.025 * arails} 1000n {vdd - 0.025 * arails} 1001n {vdd + 0.025 * arails}) r=1n
 VRECT vrect 0 dc {vdd} pwl(0 {vdd} 1n {vdd + 0.025 * arect} 500n {vdd + 0.025 * arect} 501n {vdd - 0.025 * arect} 1000n {vdd - 0.025 * arect} 1001n {vdd + 0.025 * arect}) r=1n
 VVREF vvref 0 dc {vdd} pwl(0 {vdd} 1n {vdd + 0.025 * avref} 500n {vdd + 0.025 * avref} 501n {vdd - 0.025 * avref} 1000n {vdd - 0.025 * avref} 1001n {vdd + 0.025 * avref}) r=1n
 VSQ vsq 0 dc {vdd} pwl(0 {vdd} 1n {vdd + 0.025 * asq} 500n {vdd + 0.025 * asq} 501n {vdd - 0.025 * asq} 1000n {vdd - 0.025 * asq} 1001n {vdd + 0.025 * asq}) r=1n
@@ -34,15 +45,17 @@ VLOAD iout 0 0.6
 * ---------------------------------------------------------------------------
 * Converter, as in the core and the top
 * ---------------------------------------------------------------------------
-XRECT  vrect 0 iin iin abs1 abs2 ibrect vcn vcp rectifier
-XVREF  vvref 0 vref vref ibvref vcn vcp vref
-XSQ    vsq   0 abs1 abs2 ifb isq_sq ibsq vcn vcp squarer
+XRAILS vrails 0 ibrect ibvref vh vt vbn rails
+XRECT  vrect  0 iin iin abs1 abs2 vref vh vbn vcp rectifier
+XVREF  vvref  0 vref vref vh vbn vref
+XSQ    vsq    0 abs1 abs2 ifb isq_sq ibsq vcn vcp squarer
 VPROBE isq_lpf isq_sq 0
-XLPF   vlpf  0 isq_lpf ifilt cap iblpf vcn vcp hold lpf
-XCAVG  cap   0 cavg
-XOUT   vout  0 ifilt ifb irep vcp outmirror
-XTRIM  vtrim 0 irep iout t5 t4 t3 t2 t1 t0 vcn vcp ibtrim trim
-XBIAS  vbias 0 ibias ibrect ibvref ibsq iblpf vcn vcp hold ibtrim bias
+XLPF   vlpf   0 isq_lpf ifilt cap iblpf vcn vcp hold lpf
+XCAVG  cap    0 cavg
+XOUT   vout   0 ifilt ifb irep vcp outmirror
+XTRIM  vtrim  0 irep iout t5 t4 t3 t2 t1 t0 vcn vcp ibtrim trim
+XBIAS  vbias  0 ibias ibrect ibvref ibsq iblpf vcn vcp hold ibtrim bias
+XCREF  vref   0 cref
 
 CWIIN   iin    0 100f
 CWVREF  vref   0 100f
@@ -74,7 +87,7 @@ RINT  qint 0    1G
 .control
 set num_threads=1
 
-foreach block rect vref sq lpf out trim bias
+foreach block rails rect vref sq lpf out trim bias
   alterparam a$block = 1
   reset
   alter isub dc = 0

@@ -139,11 +139,15 @@ XMSC VSS S VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=10 ad=1.74 as=1.74 pd=12.58 ps=
 
 * filter hold
 * HOLD is high from the supply ramp until a weak copy of the settled bias
-* has charged D past the inverter threshold, about 1 ms later. The kick
-* detector above gives no such delay after the bias has settled.
-XMHD hd pg VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ 0.31 nA unit, charges D once pg is at its level
+* has charged D past the inverter threshold. The charge path opens only once
+* the kick is off, so the delay of about 1.1 ms runs from the end of the kick
+* and not from power-up. D is given no path to VSS, because with a reset
+* device on D, even one held off, the converter's operating point did not
+* converge at ss_cold.
+XMHS hs K VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                    $ off while K is high, minimum size as it passes only 0.31 nA
+XMHD hd pg hs VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                           $ 0.31 nA unit, charges D once pg is at its level
 XMHDC D VCP hd VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                   $ waits for VCP as well
-XMHC D VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16                                                            $ 0.5 pF on D sets the delay, a MIM so that D stays down during the ramp
+XMHC D VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16                                                            $ 0.5 pF, 1.1 ms from the kick, so HOLD falls 0.2 ms after the late second kick at ff_hot has settled
 XMHI_P HOLD D VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                 $ long channel limits the crossing current of the slow edge
 XMHI_N HOLD D VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                 $ long channel limits the crossing current of the slow edge
 

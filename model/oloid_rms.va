@@ -7,7 +7,7 @@
 module oloid_rms(VDD, VSS, IIN, VREF, IOUT);
     inout VDD, VSS, IIN, VREF, IOUT;
     electrical VDD, VSS, IIN, VREF, IOUT;
-    electrical trip, cap;
+    electrical diode_pos, diode_neg, cap;
 
     // trim code
     parameter integer code        = 32       from [0:63];
@@ -17,11 +17,10 @@ module oloid_rms(VDD, VSS, IIN, VREF, IOUT);
     parameter real    g_vref      = 1e-6     from (0:inf);
     parameter real    c_in        = 0.15e-12 from [0:inf);
 
-    // class-AB rectifier
-    parameter real    iq          = 2e-12    from (0:inf);
-    parameter real    i_floor     = 50e-12   from (0:inf);
-    parameter real    v_slope     = 0.02     from (0:inf);
-    parameter real    tau_trip    = 50e-6    from (0:inf);
+    // current conveyor and its matched diodes
+    parameter real    r_conv      = 5e6      from (0:inf);
+    parameter real    t_copy      = 30e-6    from (0:inf);
+    parameter real    i_floor     = 30e-12   from (0:inf);
     parameter real    gain_neg    = 1.0      from (0:inf);
 
     // squarer/divider, relative error over |Iin| / I_filter
@@ -43,10 +42,7 @@ module oloid_rms(VDD, VSS, IIN, VREF, IOUT);
     parameter real    gain_step   = 0.60/63  from (0:inf);
     parameter real    i_leak      = 0.0;
 
-    // node scale of the trip integrator
-    parameter real    g_scale     = 1e-9     from (0:inf);
-
-    real v_in, u, i_rect, weight, i_abs;
+    real v_in, i_conv, spread, i_pos, i_neg, c_diode, i_abs;
     real i_filter, i_fb, ratio, log_ratio, err, i_sq, v_cap;
 
     analog begin
@@ -55,19 +51,23 @@ module oloid_rms(VDD, VSS, IIN, VREF, IOUT);
         I(VREF, VSS) <+ g_vref * (V(VREF, VSS) - vref_level);
         I(IIN, VREF) <+ ddt(c_in * v_in);
 
-        // trip integrator, holds IIN at VREF at DC
-        I(trip) <+ g_scale * ddt(tau_trip * V(trip));
-        I(trip) <+ g_scale * v_in;
+        // conveyor: the loop holds IIN within r_conv i_conv of VREF
+        i_conv = v_in / r_conv;
+        I(IIN, VREF) <+ i_conv;
 
-        // class-AB output pair, push x pull = iq^2
-        u      = (v_in - V(trip)) / v_slope;
-        i_rect = iq * (limexp(u) - limexp(-u));
-        I(IIN, VREF) <+ i_rect;
+        // Each polarity's matched diode is a node voltage, 1 nA at 0 V.
+        // Its capacitance gives the time constant t_copy at 1 nA and the
+        // slow tail after each reversal, and both diodes carry half the
+        // floor at zero input.
+        spread  = sqrt(i_conv * i_conv + i_floor * i_floor);
+        c_diode = t_copy * 1e-9 / $vt;
+        i_pos   = 1e-9 * limexp(V(diode_pos) / $vt);
+        i_neg   = 1e-9 * limexp(V(diode_neg) / $vt);
+        I(diode_pos) <+ ddt(c_diode * V(diode_pos)) + i_pos - 0.5 * (spread + i_conv);
+        I(diode_neg) <+ ddt(c_diode * V(diode_neg)) + i_neg - 0.5 * (spread - i_conv);
 
-        // matched copies, the negative half with its own gain and the
-        // floor in quadrature
-        weight = 0.5 * (1 + tanh(i_rect / i_floor));
-        i_abs  = (weight + (1 - weight) * gain_neg) * sqrt(i_rect * i_rect + i_floor * i_floor);
+        // matched copies, the negative half with its own gain
+        i_abs = i_pos + gain_neg * i_neg;
 
         // filter output, exponential of the capacitor state
         v_cap    = n_slope * $vt;

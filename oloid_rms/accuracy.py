@@ -278,10 +278,17 @@ def waveform_error(name, code, header, netlist, folder, start=""):
         "echo \"average_output = $&iavg\"",
     ])
     # KLU halves the transient time here. The trim's operating points keep the
-    # default solver, with which more mismatch samples converge.
-    text = deck(f"accuracy {name}", header + "\n.options klu\n" + start, netlist,
-                testbench(code, source_line(waveform, rms)), control)
-    average = printed_value(run_deck(text, Path(folder) / name, "run"), AVERAGE, name)
+    # default solver, with which more mismatch samples converge, and a
+    # waveform whose operating point fails with KLU is run again without it
+    # (the 10 nA sine on the extracted core at ss_cold).
+    body = testbench(code, source_line(waveform, rms))
+    try:
+        log = run_deck(deck(f"accuracy {name}", header + "\n.options klu\n" + start, netlist, body, control),
+                       Path(folder) / name, "run")
+    except SimulationError:
+        log = run_deck(deck(f"accuracy {name}", header + "\n" + start, netlist, body, control),
+                       Path(folder) / f"{name}_sparse", "run")
+    average = printed_value(log, AVERAGE, name)
     return 100 * (average / rms - 1)
 
 

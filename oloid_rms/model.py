@@ -22,14 +22,13 @@ WORKERS = 3
 LEVEL = 1e-9
 HIGH_LEVEL = 10e-9
 RATIOS = {"r0p5": 0.5, "r2": 2.0, "r4": 4.0, "r10": 10.0}
-# AC analysis from 0.1 Hz to INPUT_FREQUENCY by decades: the filter gain at
-# 0.1 Hz and 10 Hz, and the input admittance at 1 kHz, at the unit point and
-# at LOW_LEVEL
+# AC analysis at the unit point from 0.1 Hz to INPUT_FREQUENCY by decades:
+# the filter gain at 0.1 Hz and 10 Hz, then the input admittance and the
+# squarer's response at 1 kHz
 AC_START = 0.1
 AC_POINTS = 5
 TAU_INDEX = 2
 INPUT_FREQUENCY = AC_START * 10 ** (AC_POINTS - 1)
-LOW_LEVEL = 0.3e-9
 
 # pulse trains on the model
 EDGE = 1e-6
@@ -47,7 +46,7 @@ RECORD_CREST_FACTORS = tuple(range(1, 11))
 
 # in the order of the parameter file
 PARAMETERS = (
-    "vref_level", "c_in", "iq", "i_floor", "v_slope", "tau_trip", "gain_neg", "gain_fb",
+    "vref_level", "c_in", "r_conv", "t_copy", "i_floor", "gain_neg", "gain_fb",
     "fb_decade", "err_r0p5", "err_r2", "err_r4", "err_r10", "tau", "gain_out", "gain_fixed",
     "gain_step", "i_leak",
 )
@@ -169,12 +168,12 @@ def read_points(log, names):
 
 def run_points(points, header, netlist, folder, vdd, response=False, scale=1.0, start=""):
     """Operating points of the split converter, and with response the AC
-    analysis at the unit point and at LOW_LEVEL. Every current is scaled by
+    analysis at the unit point. Every current is scaled by
     scale, and each point keeps the input and filter currents it ran at."""
     control = []
     for name, (input_current, filter_current, code) in points.items():
         control += point_lines(name, scale * input_current, scale * filter_current, code, vdd)
-    levels = {"unit": scale * LEVEL, "low": scale * LOW_LEVEL}
+    levels = {"unit": scale * LEVEL}
     if response:
         control += setting_lines(levels["unit"], levels["unit"], trim.NOMINAL_CODE, vdd)
         control += [
@@ -187,12 +186,13 @@ def run_points(points, header, netlist, folder, vdd, response=False, scale=1.0, 
             f"let z_re = real(zin[{AC_POINTS - 1}])",
             f"let z_im = imag(zin[{AC_POINTS - 1}])",
             "echo \"input impedance unit = $&z_re $&z_im\"",
-            f"alter idc dc={levels['low']:g}",
+            # the squarer's response to the input alone, through the diodes
+            "alter @isqf[acmag]=0",
             f"ac lin 1 {INPUT_FREQUENCY:g} {INPUT_FREQUENCY:g}",
-            "let zin = v(iin) - v(vref)",
-            "let z_re = real(zin)",
-            "let z_im = imag(zin)",
-            "echo \"input impedance low = $&z_re $&z_im\"",
+            "let copy = -i(esq) / (v(iin) - v(vref))",
+            "let copy_re = real(copy)",
+            "let copy_im = imag(copy)",
+            "echo \"copy response = $&copy_re $&copy_im\"",
         ]
     log = run_deck(open_deck("model operating points", header + "\n" + start, netlist,
                              open_testbench(trim.NOMINAL_CODE), "\n".join(control)),
@@ -205,6 +205,7 @@ def run_points(points, header, netlist, folder, vdd, response=False, scale=1.0, 
         found["response"] = read_numbers(log, "filter response", 2)
         found["impedance"] = {level: (levels[level], complex(*read_numbers(log, f"input impedance {level}", 2)))
                               for level in levels}
+        found["copy"] = complex(*read_numbers(log, "copy response", 2))
     return found
 
 
@@ -282,12 +283,12 @@ def squarer_error(ratio, params):
 
 
 def rectified(input_current, params):
-    """Squarer input at DC, where the trip integrator holds IIN at VREF and
-    the pair carries the whole input. The floor adds in quadrature, and the
+    """Squarer input at DC. The source's resistor takes its share of the
+    input, each polarity's diode carries half the floor at zero, and the
     negative half has its own gain."""
-    floor = params["i_floor"]
-    weight = 0.5 * (1 + math.tanh(input_current / floor))
-    return (weight + (1 - weight) * params["gain_neg"]) * math.hypot(input_current, floor)
+    current = input_current * SOURCE_RESISTANCE / (SOURCE_RESISTANCE + params["r_conv"])
+    spread = math.hypot(current, params["i_floor"])
+    return 0.5 * (spread + current) + params["gain_neg"] * 0.5 * (spread - current)
 
 
 def static_squarer(input_current, filter_current, params):
@@ -310,13 +311,13 @@ def positive(value, what):
     return value
 
 
-def fit_squarer(points):
+def fit_squarer(points, r_conv):
     """gain_neg, i_floor, gain_fb, fb_decade and the error table, so that the
     static model meets every squarer point."""
     measured = {name: positive(points[name]["isq"], f"ISQ at point {name}") for name in SQUARER_POINTS}
     where = {name: (points[name]["input"], points[name]["filter"]) for name in SQUARER_POINTS}
 
-    params = {"i_floor": 10e-12, "gain_neg": 1.0, "gain_fb": 1.0, "fb_decade": 0.0}
+    params = {"r_conv": r_conv, "i_floor": 10e-12, "gain_neg": 1.0, "gain_fb": 1.0, "fb_decade": 0.0}
     params.update({f"err_{name}": 0.0 for name in RATIOS})
     for _ in range(FIT_ROUNDS):
         ratio = {name: static_squarer(*where[name], params) / measured[name] for name in measured}
@@ -327,6 +328,7 @@ def fit_squarer(points):
         for name in RATIOS:
             params[f"err_{name}"] = (1 + params[f"err_{name}"]) / ratio[name] - 1
         if max(abs(r - 1) for r in ratio.values()) < FIT_TOLERANCE:
+            del params["r_conv"]
             return params
     raise ModelError(f"squarer fit left residuals {ratio}")
 
@@ -355,45 +357,32 @@ def fit_output(points):
             "gain_fixed": fixed * scale, "gain_step": step * scale, "i_leak": leak}
 
 
-def fit_input(unit, low):
-    """c_in, iq, v_slope and tau_trip from the input impedance at 1 kHz at
-    the unit point and at LOW_LEVEL, each given as (level, impedance).
+def fit_input(unit, copy):
+    """c_in, r_conv and t_copy at the unit point. unit is (level, input
+    impedance at 1 kHz), copy the squarer's AC current over V(IIN) - V(VREF).
 
-    Without the source's 1 GOhm and 0.5 pF, the model's admittance is
-    j w c_in + g (1 + 1 / (j w tau_trip)), and the pair's conductance
-    g = sqrt(I^2 + 4 iq^2) / v_slope falls with the level."""
-    (level, unit), (low_level, low) = unit, low
+    Without the source's 1 GOhm and 0.5 pF the model's admittance is
+    j w c_in + 1 / r_conv, and the squarer follows the conveyor's current
+    through the diodes' pole, 1 / (1 + j w t_copy)."""
+    _, impedance = unit
     omega = 2 * math.pi * INPUT_FREQUENCY
-    source = complex(1 / SOURCE_RESISTANCE, omega * SOURCE_CAPACITANCE)
-    if unit == 0 or low == 0:
-        raise ModelError("zero input impedance")
-    y_unit, y_low = 1 / unit - source, 1 / low - source
-    if not 0 < y_low.real < y_unit.real:
-        raise ModelError(f"input conductance {y_low.real:g} S at {low_level:g} A and {y_unit.real:g} S "
-                         f"at {level:g} A do not fall with the level")
-
-    v_slope = math.sqrt((level ** 2 - low_level ** 2) / (y_unit.real ** 2 - y_low.real ** 2))
-    quiescent = (y_unit.real * v_slope) ** 2 - level ** 2
-    if quiescent <= 0:
-        raise ModelError(f"input conductance falls faster than the level ({y_low.real:g} S at {low_level:g} A, "
-                         f"{y_unit.real:g} S at {level:g} A)")
-    iq = math.sqrt(quiescent) / 2
-
-    # Im Y = w c_in - g / (w tau_trip) at both levels gives c_in, which is
-    # held at zero or above; tau_trip then meets the unit point exactly.
-    capacitance = (y_unit.imag * y_low.real - y_low.imag * y_unit.real) / (omega * (y_low.real - y_unit.real))
-    capacitance = max(capacitance, 0.0)
-    reactive = omega * capacitance - y_unit.imag
-    if reactive <= 0:
-        raise ModelError(f"the input admittance {y_unit:g} shows no trip integrator")
-    tau_trip = y_unit.real / (omega * reactive)
-    return {"c_in": capacitance, "iq": iq, "v_slope": v_slope, "tau_trip": tau_trip}
+    if impedance == 0 or copy == 0:
+        raise ModelError("zero input impedance or squarer response")
+    admittance = 1 / impedance - complex(1 / SOURCE_RESISTANCE, omega * SOURCE_CAPACITANCE)
+    if admittance.real <= 0:
+        raise ModelError(f"input conductance {admittance.real:g} S is not positive")
+    if admittance.imag < 0:
+        raise ModelError(f"input susceptance {admittance.imag:g} S is inductive, not a node capacitance")
+    if not (copy.real > 0 and copy.imag < 0):
+        raise ModelError(f"squarer response {copy:g} does not lag the input current")
+    return {"c_in": admittance.imag / omega, "r_conv": 1 / admittance.real,
+            "t_copy": -copy.imag / copy.real / omega}
 
 
 def parameters_from(points):
     params = {"vref_level": positive(points["unit"]["vref"], "VREF level")}
-    params.update(fit_input(points["impedance"]["unit"], points["impedance"]["low"]))
-    params.update(fit_squarer(points))
+    params.update(fit_input(points["impedance"]["unit"], points["copy"]))
+    params.update(fit_squarer(points, params["r_conv"]))
     params["tau"] = fit_tau(points["response"])
     params.update(fit_output(points))
     return {name: params[name] for name in PARAMETERS}

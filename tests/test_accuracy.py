@@ -150,3 +150,39 @@ def test_pin_lines_follow_the_code_and_supply():
     # 37 = 100101
     lines = accuracy.pin_lines(37, 1.62)
     assert lines[0] == "alter vt0 dc=1.62" and lines[1] == "alter vt1 dc=0.0" and lines[5] == "alter vt5 dc=1.62"
+
+
+# ---------------------------------------------------------------------------
+# Solver fallback of a waveform
+# ---------------------------------------------------------------------------
+def fake_runs(monkeypatch, klu_log, sparse_log):
+    decks = []
+
+    def run(text, folder, name):
+        decks.append(text)
+        log = klu_log if ".options klu" in text else sparse_log
+        if log is None:
+            raise SimulationError("ngspice exited 1")
+        return log
+
+    monkeypatch.setattr(accuracy, "run_deck", run)
+    monkeypatch.setattr(accuracy, "top_text", lambda: "")
+    return decks
+
+
+def test_waveform_with_klu_is_read_once(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, "average_output = 1.02e-08\n", "average_output = 5e-09\n")
+    assert accuracy.waveform_error("sine_10n", 32, "", "", tmp_path) == pytest.approx(2.0)
+    assert len(decks) == 1
+
+
+def test_waveform_runs_again_without_klu_when_its_point_fails(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, None, "average_output = 0.97e-09\n")
+    assert accuracy.waveform_error("sine_1n", 32, "", "", tmp_path) == pytest.approx(-3.0)
+    assert [".options klu" in text for text in decks] == [True, False]
+
+
+def test_waveform_failing_with_both_solvers_fails(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, None, None)
+    with pytest.raises(SimulationError):
+        accuracy.waveform_error("sine_1n", 32, "", "", tmp_path)

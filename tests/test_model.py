@@ -114,9 +114,9 @@ def test_squarer_fit_recovers_known_parameters():
     points = {}
     for name in model.SQUARER_POINTS:
         input_current, filter_current, _ = model.SETTINGS[name]
-        points[name] = {"isq": model.static_squarer(input_current, filter_current, KNOWN),
+        points[name] = {"isq": model.static_squarer(input_current, filter_current, {**KNOWN, "r_conv": 5e6}),
                         "input": input_current, "filter": filter_current}
-    fitted = model.fit_squarer(points)
+    fitted = model.fit_squarer(points, 5e6)
     for name, value in KNOWN.items():
         assert fitted[name] == pytest.approx(value, rel=1e-4, abs=1e-6), name
 
@@ -126,7 +126,7 @@ def test_squarer_fit_rejects_a_reversed_output():
               for name in model.SQUARER_POINTS}
     points["zero"]["isq"] = -1e-12
     with pytest.raises(model.ModelError):
-        model.fit_squarer(points)
+        model.fit_squarer(points, 5e6)
 
 
 def test_tau_of_a_first_order_response():
@@ -155,33 +155,47 @@ def test_output_fit_recovers_law_and_leak():
     assert fitted["gain_step"] == pytest.approx(0.6 / 63, rel=1e-9)
 
 
-def impedance_of(c_in, iq, v_slope, tau_trip, level):
+def impedance_of(c_in, r_conv):
     omega = 2 * math.pi * model.INPUT_FREQUENCY
-    conductance = math.sqrt(level ** 2 + 4 * iq ** 2) / v_slope
-    admittance = (complex(conductance, omega * c_in) + conductance / (1j * omega * tau_trip)
+    admittance = (complex(1 / r_conv, omega * c_in)
                   + complex(1 / model.SOURCE_RESISTANCE, omega * model.SOURCE_CAPACITANCE))
     return 1 / admittance
 
 
-def test_input_fit_recovers_a_known_admittance():
-    known = {"c_in": 0.15e-12, "iq": 80e-12, "v_slope": 15e-3, "tau_trip": 120e-6}
-    fitted = model.fit_input((model.LEVEL, impedance_of(*known.values(), model.LEVEL)),
-                             (model.LOW_LEVEL, impedance_of(*known.values(), model.LOW_LEVEL)))
-    for name, value in known.items():
-        assert fitted[name] == pytest.approx(value, rel=1e-6), name
+def copy_of(t_copy, gain=2.0):
+    return gain / (1 + 2j * math.pi * model.INPUT_FREQUENCY * t_copy)
 
 
-def test_input_without_integrator_fails():
-    # a negative tau_trip stands for a capacitive return instead of the integrator's
+def test_input_fit_recovers_a_known_conveyor():
+    fitted = model.fit_input((model.LEVEL, impedance_of(0.8e-12, 4.8e6)), copy_of(35e-6))
+    assert fitted["c_in"] == pytest.approx(0.8e-12, rel=1e-6)
+    assert fitted["r_conv"] == pytest.approx(4.8e6, rel=1e-6)
+    assert fitted["t_copy"] == pytest.approx(35e-6, rel=1e-6)
+
+
+def test_input_fit_keeps_resistance_and_capacitance_apart():
+    fitted = model.fit_input((model.LEVEL, impedance_of(2e-12, 1e6)), copy_of(10e-6))
+    assert (fitted["c_in"], fitted["r_conv"]) == (pytest.approx(2e-12, rel=1e-6), pytest.approx(1e6, rel=1e-6))
+
+
+@pytest.mark.parametrize("unit, copy", [
+    (impedance_of(0.8e-12, 4.8e6), copy_of(-35e-6)),          # squarer leads the input
+    (impedance_of(0.8e-12, 4.8e6), -copy_of(35e-6)),          # squarer output reversed
+    (impedance_of(-0.8e-12, 4.8e6), copy_of(35e-6)),          # inductive input
+    (impedance_of(0.8e-12, -4.8e6), copy_of(35e-6)),          # negative conductance
+    (0, copy_of(35e-6)),
+])
+def test_input_fit_rejects_a_wrong_response(unit, copy):
     with pytest.raises(model.ModelError):
-        model.fit_input((model.LEVEL, impedance_of(0.15e-12, 80e-12, 15e-3, -1e-3, model.LEVEL)),
-                        (model.LOW_LEVEL, impedance_of(0.15e-12, 80e-12, 15e-3, -1e-3, model.LOW_LEVEL)))
+        model.fit_input((model.LEVEL, unit), copy)
 
 
-def test_input_conductance_rising_at_low_level_fails():
-    with pytest.raises(model.ModelError):
-        model.fit_input((model.LEVEL, impedance_of(0.15e-12, 80e-12, 15e-3, 120e-6, model.LOW_LEVEL)),
-                        (model.LOW_LEVEL, impedance_of(0.15e-12, 80e-12, 15e-3, 120e-6, model.LEVEL)))
+def test_rectified_takes_the_source_share_and_the_floor():
+    params = {"r_conv": 5e6, "i_floor": 40e-12, "gain_neg": 0.9}
+    share = model.SOURCE_RESISTANCE / (model.SOURCE_RESISTANCE + 5e6)
+    assert model.rectified(1e-9, params) == pytest.approx(1e-9 * share, rel=1e-3)
+    assert model.rectified(-1e-9, params) == pytest.approx(0.9e-9 * share, rel=1e-3)
+    assert model.rectified(0.0, params) == pytest.approx(0.5 * 40e-12 * 1.9, rel=1e-9)
 
 
 # ---------------------------------------------------------------------------
