@@ -74,6 +74,8 @@ def snap(value):
 
 
 def rect(cell, layer, x0, y0, x1, y1):
+    x0, x1 = sorted((x0, x1))
+    y0, y1 = sorted((y0, y1))
     cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
                              layer=layer[0], datatype=layer[1]))
 
@@ -164,6 +166,7 @@ class Element:
     nf: int = 1
     nets: dict = field(default_factory=dict)
     x: float = 0.0
+    group: int = -1
 
     @property
     def sd(self):
@@ -327,6 +330,11 @@ class Row:
     tracks: dict = field(default_factory=dict)
     channel_y: float = 0.0
     section: str = "rows"
+    flipped: bool = False
+
+    @property
+    def top_aligned(self):
+        return self.section == "loop"
 
 
 class BlockPlan:
@@ -346,6 +354,8 @@ class BlockPlan:
     def add(self, kind, group):
         kinds = self.groups.setdefault(self.section, {"nfet": [], "pfet": [], "mim": []})
         kinds[kind].append(group)
+        for element in group:
+            element.group = id(group)
 
     def kind_of(self, device):
         return {"nfet_01v8": "nfet", "pfet_01v8": "pfet", "cap_mim_m3_1": "mim"}.get(device.kind, "other")
@@ -433,10 +443,12 @@ def finish_row(kind, elements):
 
 def conveyor_block(plan, mirror=False):
     # loop devices, in rows of their own beside the other conveyor's
+    # The pfet rows are placed over the nfet pins of their nets, so XQ stands
+    # between the Y devices and the line, under the mirror.
     plan.start("loop")
     plan.ordered(["XINA", "XINB"])
-    plan.ordered(["XQ"])
     plan.matched_sets([["XMSA", "XMSB"], ["XRFA", "XRFB", "XRFC"]])
+    plan.ordered(["XQ"])
     plan.matched_sets([["XNDA", "XNDB", "XNDC", "XNDD"], ["XMK"], ["XNFC"]])
     plan.ordered(["XIPA", "XIPB"])
     plan.matched_sets([["XPDA", "XPDB", "XPDC", "XPD"], ["XPCA", "XPCB"]])
@@ -560,25 +572,33 @@ def cut_column(cell, layer, xc, y0, y1, size=CUT, pitch=CUT_PITCH, margin=0.08):
     return start, start + (count - 1) * pitch + size
 
 
-def contact_strip(cell, xc, y0, y1):
-    """licon, li and mcon down a diffusion strip; returns the met1 start."""
+def contact_strip(cell, xc, y0, y1, short=False):
+    """licon, li and mcon down a diffusion strip; returns the met1 start.
+
+    A short strip takes its mcon at the top end only, and li carries the
+    rest, so no met1 runs down the diffusion.
+    """
     low, high = cut_column(cell, LICON, xc, y0, y1)
     rect(cell, LI, xc - 0.1, low - 0.08, xc + 0.1, high + 0.08)
-    low, _ = cut_column(cell, MCON, xc, y0, y1)
+    low, _ = cut_column(cell, MCON, xc, max(y0, high - 0.42) if short else y0, y1)
     return low - 0.06
 
 
-def draw_mos(cell, element, bar_y):
-    """One island: fingers share source and drain strips, one gate bar."""
+def draw_mos(cell, element, bar_y, base=0.0, short=False):
+    """One island: fingers share source and drain strips, one gate bar.
+
+    base lifts the diffusion off the row's bottom edge, and short keeps
+    the mcon at the gate end of each strip.
+    """
     sd, l, w = element.sd, element.l, element.w
-    rect(cell, DIFF, 0, 0, element.width, w)
+    rect(cell, DIFF, 0, base, element.width, base + w)
     pins = []
     for index in range(element.nf + 1):
         xc = index * (l + sd) + sd / 2
-        pins.append((xc, contact_strip(cell, xc, 0, w), "S" if index % 2 == 0 else "D"))
+        pins.append((xc, contact_strip(cell, xc, base, base + w, short), "S" if index % 2 == 0 else "D"))
     for index in range(element.nf):
         x0 = sd + index * (l + sd)
-        rect(cell, POLY, x0, -ENDCAP, x0 + l, bar_y + BAR_HEIGHT)
+        rect(cell, POLY, x0, base - ENDCAP, x0 + l, bar_y + BAR_HEIGHT)
     rect(cell, POLY, sd, bar_y, element.width - sd, bar_y + BAR_HEIGHT)
     xg = sd + (element.nf // 2) * (l + sd) + l / 2
     yc = bar_y + BAR_HEIGHT / 2
@@ -654,9 +674,9 @@ class CoreLayout:
             self.blocks.append((instance.name, subckt.name, rows))
 
     # element cells --------------------------------------------------------
-    def element_cell(self, element, row_height):
+    def element_cell(self, element, row_height, top=False):
         if element.kind in ("nfet", "pfet"):
-            key = (element.kind, element.w, element.l, element.nf, row_height)
+            key = (element.kind, element.w, element.l, element.nf, row_height) + (("top",) if top else ())
         elif element.kind == "mim":
             key = ("mim", element.w, element.l)
         else:
@@ -665,7 +685,8 @@ class CoreLayout:
             name = "_".join(str(k).replace(".", "p") for k in key)
             cell = gdstk.Cell(name)
             if element.kind in ("nfet", "pfet"):
-                pins = draw_mos(cell, element, row_height + BAR_GAP)
+                base = snap(row_height - element.w) if top else 0.0
+                pins = draw_mos(cell, element, row_height + BAR_GAP, base, top)
             elif element.kind == "mim":
                 pins = draw_mim(cell, element)
             else:
@@ -676,29 +697,131 @@ class CoreLayout:
 
     # placement ------------------------------------------------------------
     def place_rows(self):
-        # Loop rows of the two conveyors share a band, side by side, and the
-        # loop bands come ahead of every other row.
-        loops, others = {}, []
+        # The loop rows of both conveyors share one band: the nfet rows side
+        # by side below its channel and the pfet rows above it, drawn upside
+        # down, so that Y, PD and VGN each take one track and no riser. The
+        # loop band comes ahead of every other row.
+        loop, others = [], []
         for name, _, rows in self.blocks:
             for row in rows:
                 row.block = name
                 if row.section == "loop":
-                    loops.setdefault(row.kind, []).append(row)
+                    row.flipped = row.kind == "pfet"
+                    loop.append(row)
                 else:
                     others.append([row])
-        self.bands = list(loops.values()) + others
+        lower = [r for r in loop if not r.flipped]
+        upper = [r for r in loop if r.flipped]
+        self.bands = ([lower + upper] if loop else []) + others
         self.rows = [row for band in self.bands for row in band]
 
+        # The loop rows reach their rails through li to the tap strips, and
+        # only the last tap of each side takes a track.
+        self.rail_taps = {id(rows[-1].elements[-1]) for rows in (lower, upper) if rows}
+
         for band in self.bands:
-            x = 0.0
-            for row in band:
-                gap = CAP_GAP if row.kind == "mim" else ISLAND_GAP
-                for element in row.elements:
-                    x -= element.left
-                    element.x = x
-                    x += element.right + gap
-                x += BAND_GAP - gap
-        self.width = max(r.elements[-1].x + r.elements[-1].right for r in self.rows)
+            self.pack([row for row in band if not row.flipped])
+        if upper:
+            self.pack_above(lower, upper)
+        self.width = max(e.x + e.right for r in self.rows for e in r.elements)
+
+    @staticmethod
+    def pack(rows):
+        x = 0.0
+        for row in rows:
+            gap = CAP_GAP if row.kind == "mim" else ISLAND_GAP
+            for element in row.elements:
+                x -= element.left
+                element.x = x
+                x += element.right + gap
+            x += BAND_GAP - gap
+
+    def pack_above(self, lower, upper):
+        """Place the upper rows' elements over the lower pins of their nets.
+
+        The row order is kept and each element is pulled towards the mean
+        x of the lower pins that share its signal nets (isotonic fit, so the
+        least squares shift that keeps every gap).
+        """
+        targets = {}
+        for row in lower:
+            for _, x, _, net in self.pins(row):
+                targets.setdefault(net, []).append(x)
+        sequence, offset = [], 0.0
+        for row in upper:
+            height, _ = self.row_geometry(row)
+            for index, element in enumerate(row.elements):
+                _, pins = self.element_cell(element, height, row.top_aligned)
+                xs = [element_x + x for x, _, terminal in pins
+                      if element.nets[terminal] not in ("VDD", "VSS")
+                      for element_x in targets.get(element.nets[terminal], [])]
+                centre = sum(xs) / len(xs) if xs else None
+                target = None if centre is None else centre - element.width / 2 - offset
+                sequence.append([element, offset, target, len(xs)])
+                offset += element.width + (ISLAND_GAP if index < len(row.elements) - 1 else BAND_GAP)
+
+        # pool adjacent violators, each matched group one piece
+        units = []
+        for index, (element, _, target, weight) in enumerate(sequence):
+            if target is None:
+                continue
+            if units and element.group >= 0 and units[-1][3] == element.group:
+                unit = units[-1]
+                unit[0] += target * weight
+                unit[1] += weight
+                unit[2].append(index)
+            else:
+                units.append([target * weight, weight, [index], element.group])
+        blocks = []
+        for total, weight, members, _ in units:
+            blocks.append([total / weight if weight else 0.0, weight, members])
+            while len(blocks) > 1 and blocks[-2][0] > blocks[-1][0]:
+                value, weight, members = blocks.pop()
+                previous = blocks[-1]
+                total = previous[1] + weight
+                previous[0] = (previous[0] * previous[1] + value * weight) / total
+                previous[1] = total
+                previous[2] += members
+        shift = [None] * len(sequence)
+        for value, _, members in blocks:
+            for index in members:
+                shift[index] = value
+        known = [index for index, value in enumerate(shift) if value is not None]
+        for index in range(len(sequence)):
+            if shift[index] is None:
+                before = [k for k in known if k < index]
+                shift[index] = shift[before[-1]] if before else shift[known[0]]
+        for (element, offset, _, _), value in zip(sequence, shift):
+            element.x = snap(max(value, 0.0) + offset)
+
+        # Nudge each upper row, within 2 um, to where the stubs of the
+        # band's own nets are shortest and none blocks another both ways.
+        elsewhere = {net for band in self.bands if band[0] not in lower
+                     for row in band for _, _, _, net in self.pins(row)}
+        own = {net for row in lower + upper for _, _, _, net in self.pins(row)}
+        own -= elsewhere | set(self.core.ports)
+        for number, row in enumerate(upper):
+            placed = [element.x for element in row.elements]
+            floor = 0.0
+            if number:
+                last = upper[number - 1].elements[-1]
+                floor = last.x + last.width + BAND_GAP
+            band = lower + [row]
+            best = None
+            for step in range(81):
+                nudge = snap((step - 40) * 0.05)
+                if placed[0] + nudge < floor:
+                    continue
+                for element, x in zip(row.elements, placed):
+                    element.x = snap(x + nudge)
+                cost = self.stub_cost(band, own)
+                if cost is not None and (best is None or cost < best[0] - 1e-9):
+                    best = (cost, nudge)
+            if best is not None:
+                for element, x in zip(row.elements, placed):
+                    element.x = snap(x + best[1])
+            else:
+                raise SystemExit(f"no stub order for the loop row of {row.block}")
 
     def row_geometry(self, row):
         if row.kind == "mim":
@@ -710,9 +833,25 @@ class CoreLayout:
     def pins(self, row):
         height, _ = self.row_geometry(row)
         for element in row.elements:
-            _, pins = self.element_cell(element, height)
+            _, pins = self.element_cell(element, height, row.top_aligned)
             for x, y, terminal in pins:
+                if terminal == "G" and self.diode(row, element):
+                    continue
+                if self.on_strip(row, element, terminal):
+                    continue
                 yield element, element.x + x, y, element.nets[terminal]
+
+    def on_strip(self, row, element, terminal):
+        rail = "VSS" if row.kind == "nfet" else "VDD"
+        return (row.top_aligned and element.nets[terminal] == rail
+                and id(element) not in self.rail_taps)
+
+    @staticmethod
+    def diode(row, element):
+        """A loop device whose gate is joined to its drain on met1, with one stub."""
+        nets = element.nets
+        return (row.top_aligned and element.kind in ("nfet", "pfet") and element.nf == 1
+                and nets["G"] == nets["D"])
 
     def route(self):
         ports = set(self.core.ports)
@@ -730,7 +869,14 @@ class CoreLayout:
         # high-impedance loop nodes carry tens of um of met2, not a run to
         # the right edge. Core ports keep their columns at the right edge,
         # except the conveyor nodes, which rise and are labelled in the loop.
+        # A net of the loop band rises over its pins there, so that its long
+        # run lies in the other band.
         loop = {index for index, band in enumerate(self.bands) if band[0].section == "loop"}
+        loop_x = {}
+        for index in loop:
+            for row in self.bands[index]:
+                for _, x, _, net in self.pins(row):
+                    loop_x.setdefault(net, []).append(x)
         edge = {net for net in ports if not channels.get(net) or not channels[net] <= loop}
         self.local = {}
         placed = []
@@ -739,7 +885,7 @@ class CoreLayout:
                 for e in row.elements]
         for net in sorted(self.risered - edge, key=lambda n: (-len(channels[n]), n)):
             low_band, high_band = min(channels[net]), max(channels[net])
-            xs = sorted(pin_x[net])
+            xs = sorted(loop_x.get(net) or pin_x[net])
             ideal = xs[len(xs) // 2]
             for step in range(4000):
                 x = snap(ideal + (step + 1) // 2 * RISER_PITCH * (1 if step % 2 else -1))
@@ -759,6 +905,8 @@ class CoreLayout:
         # left-edge track assignment, a band at a time
         # Edge nets run to the right edge. Each row of a band keeps only its
         # own nets' tracks, so the vias to a row's pins are drawn by that row.
+        # In the loop band the nets that stay inside it are packed first,
+        # from the side that holds most of their pins.
         y = 0.0
         for band in self.bands:
             spans = {}
@@ -769,24 +917,37 @@ class CoreLayout:
             for net, (low, high) in spans.items():
                 if net in self.local:
                     spans[net] = (min(low, self.local[net]), max(high, self.local[net]))
-            tracks, assigned = [], {}
-            for net, (low, high) in sorted(spans.items(), key=lambda item: item[1][0]):
-                end = math.inf if net in self.risered and net not in self.local else high + 0.3
-                for number, last in enumerate(tracks):
-                    if last + 0.6 < low - 0.3:
-                        tracks[number] = end
-                        break
-                else:
-                    number = len(tracks)
-                    tracks.append(end)
-                assigned[net] = (number, low - 0.3, high + 0.3)
+            edge = {n for n in spans if n in self.risered and n not in self.local}
+            if not any(row.flipped for row in band):
+                assigned, count = self.stack_tracks(spans, edge, set(spans), {}, [])
+            else:
+                order = self.stub_order(band)
+                if order is None:
+                    raise SystemExit("no stub order for the loop band")
+                bottom, under = order
+                top = set(spans) - bottom
+                over = {net: {n for n in top if net in under[n]} for net in top}
+                own = [n for n in sorted(spans, key=lambda n: -len(pin_x[n])) if n not in self.risered]
+                assigned, count = self.stack_tracks(spans, edge, bottom, under,
+                                                    [n for n in own if n in bottom])
+                part, used = self.stack_tracks(spans, edge, top, over, [n for n in own if n in top])
+                for net, (number, low, high) in part.items():
+                    assigned[net] = (count + used - 1 - number, low, high)
+                count += used
+
             row_y = snap(y + ENDCAP + 0.5)
-            channel_y = snap(row_y + max(self.row_geometry(row)[1] for row in band) + 0.6)
+            lower = [row for row in band if not row.flipped]
+            channel_y = snap(row_y + max(self.row_geometry(row)[1] for row in lower) + 0.6)
+            top = channel_y + count * TRACK_PITCH
+            end = top
             for row in band:
                 nets = {net for _, _, _, net in self.pins(row)}
                 row.tracks = {net: track for net, track in assigned.items() if net in nets}
                 row.y, row.channel_y = row_y, channel_y
-            y = channel_y + len(tracks) * TRACK_PITCH + ROW_SPACE
+                if row.flipped:
+                    row.y = snap(top + 0.6 + self.row_geometry(row)[1])
+                    end = max(end, row.y + WELL - STRIP_LOW + BAND_GAP - ROW_SPACE)
+            y = end + ROW_SPACE
         self.height = y
 
         # riser columns by vertical span
@@ -812,6 +973,111 @@ class CoreLayout:
             self.riser[net] = (self.riser_x0 + number * RISER_PITCH, low, high)
         self.width_total = self.riser_x0 + len(columns) * RISER_PITCH + 1.0
 
+    @staticmethod
+    def stack_tracks(spans, edge, nets, before, first):
+        """Left-edge packing of nets on tracks numbered from zero.
+
+        An edge net holds its track up to the right edge. A net takes a
+        higher number than every net that before lists for it. The nets in
+        first, and the nets that they need below them, are packed ahead of
+        the rest, so they sit nearest the rows whose pins they serve.
+        """
+        order, seen = [], set()
+
+        def add(net):
+            if net in seen:
+                return
+            seen.add(net)
+            for other in sorted(before.get(net, set()) & nets, key=lambda n: spans[n][0]):
+                add(other)
+            order.append(net)
+
+        for net in first:
+            add(net)
+        for net in sorted(nets, key=lambda n: spans[n][0]):
+            add(net)
+        tracks, assigned = [], {}
+        for net in order:
+            low, high = spans[net]
+            reach = math.inf if net in edge else high + 0.3
+            floor = max((assigned[n][0] + 1 for n in before.get(net, ()) if n in assigned), default=0)
+            for number in range(floor, len(tracks) + 1):
+                if number == len(tracks):
+                    tracks.append([])
+                if all(reach + 0.6 < a or b + 0.6 < low - 0.3 for a, b in tracks[number]):
+                    break
+            tracks[number].append((low - 0.3, reach))
+            assigned[net] = (number, low - 0.3, high + 0.3)
+        return assigned, len(tracks)
+
+    def stub_cost(self, band, own):
+        """Stub and track length of the own nets of a split band, in um; None if no order."""
+        order = self.stub_order(band)
+        if order is None:
+            return None
+        bottom, under = order
+        spans, counts = {}, {}
+        for row in band:
+            for _, x, _, net in self.pins(row):
+                low, high = spans.get(net, (x, x))
+                spans[net] = (min(low, x), max(high, x))
+                counts.setdefault(net, [0, 0])[row.flipped] += 1
+        top = set(spans) - bottom
+        over = {net: {n for n in top if net in under[n]} for net in top}
+        first = [n for n in sorted(spans, key=lambda n: -sum(counts[n])) if n in own]
+        rails = {"VDD", "VSS"}
+        low_tracks, low_count = self.stack_tracks(spans, rails, bottom, under,
+                                                  [n for n in first if n in bottom])
+        high_tracks, high_count = self.stack_tracks(spans, rails, top, over,
+                                                    [n for n in first if n in top])
+        total = low_count + high_count
+        cost = 0.0
+        for net in first:
+            track = low_tracks[net][0] if net in low_tracks else total - 1 - high_tracks[net][0]
+            lower, upper = counts[net]
+            cost += TRACK_PITCH * (lower * track + upper * (total - 1 - track))
+            cost += spans[net][1] - spans[net][0]
+        return cost
+
+    def stub_order(self, band):
+        """Nets that fill a split band's tracks from the bottom, and the nets below each net.
+
+        A net with at least as many lower pins as upper ones is packed from
+        the bottom, any other from the top. A lower pin and an upper pin of
+        two nets that stand closer than a stub's width and spacing need the
+        lower pin's track below the upper pin's, or their met1 stubs would
+        overlap. None when that cannot be met.
+        """
+        pins = [(row.flipped, x, net) for row in band for _, x, _, net in self.pins(row)]
+        counts = {}
+        for flipped, _, net in pins:
+            counts.setdefault(net, [0, 0])[flipped] += 1
+        bottom = {net for net, (low, high) in counts.items() if low >= high}
+        under = {net: set() for net in counts}
+        lowers = [(x, net) for flipped, x, net in pins if not flipped]
+        for flipped, x, net in pins:
+            if flipped:
+                under[net].update(other for other_x, other in lowers
+                                  if other != net and abs(other_x - x) < STUB + 0.2)
+        if any(other not in bottom for net in bottom for other in under[net]):
+            return None
+        state = {}
+
+        def acyclic(net):
+            if state.get(net) == 1:
+                return False
+            if state.get(net) == 2:
+                return True
+            state[net] = 1
+            if not all(acyclic(other) for other in under[net]):
+                return False
+            state[net] = 2
+            return True
+
+        if not all(acyclic(net) for net in counts):
+            return None
+        return bottom, under
+
     def track_y(self, row, number):
         return row.channel_y + number * TRACK_PITCH + TRACK_PITCH / 2
 
@@ -828,47 +1094,109 @@ class CoreLayout:
             self.library.add(cell)
             top.add(gdstk.Reference(cell))
         self.draw_risers(top)
+
+        # li between the tap strips of one side of the loop band
+        for flipped in (False, True):
+            rows = sorted((r for r in self.rows if r.section == "loop" and r.flipped == flipped),
+                          key=lambda r: r.elements[0].x)
+            for left, right in zip(rows, rows[1:]):
+                if left.y != right.y:
+                    raise SystemExit("loop rows of one side stand at different heights")
+                strip = left.y + (-1 if flipped else 1) * (STRIP_LOW + STRIP_HIGH) / 2
+                end = left.elements[-1]
+                rect(top, LI, end.x + end.width - 0.2, strip - 0.1, right.elements[0].x + 0.2, strip + 0.1)
         return top
 
     def draw_row(self, cell, row):
+        # A flipped row is drawn mirrored about its own y, so its gates and
+        # pins face the channel below it.
         height, top = self.row_geometry(row)
         y0 = row.y
+        sign = -1 if row.flipped else 1
+        at = lambda y: y0 + sign * y
         for element in row.elements:
-            sub, _ = self.element_cell(element, height)
-            cell.add(gdstk.Reference(sub, (snap(element.x), y0)))
+            sub, _ = self.element_cell(element, height, row.top_aligned)
+            cell.add(gdstk.Reference(sub, (snap(element.x), y0), x_reflection=row.flipped))
 
         # implants, well and poly-contact cut
         if row.kind != "mim":
-            for index, element in enumerate(row.elements):
-                left = element.x - (ISLAND_GAP / 2 if index else IMPLANT)
-                last = index == len(row.elements) - 1
-                right = element.x + element.width + (IMPLANT if last else ISLAND_GAP / 2)
+            elements = row.elements
+            for index, element in enumerate(elements):
+                if index:
+                    before = elements[index - 1]
+                    left = (before.x + before.width + element.x) / 2
+                else:
+                    left = element.x - IMPLANT
+                if index < len(elements) - 1:
+                    right = (element.x + element.width + elements[index + 1].x) / 2
+                else:
+                    right = element.x + element.width + IMPLANT
                 layer = NSDM if element.kind in ("nfet", "ntap") else PSDM
-                rect(cell, layer, left, y0 - IMPLANT, right, y0 + height + IMPLANT)
+                rect(cell, layer, snap(left), at(-IMPLANT), snap(right), at(height + IMPLANT))
             first, last = row.elements[0], row.elements[-1]
             right = last.x + last.width
-            rect(cell, TAP, first.x, y0 + STRIP_LOW, right, y0 + STRIP_HIGH)
-            strip = y0 + (STRIP_LOW + STRIP_HIGH) / 2
+            rect(cell, TAP, first.x, at(STRIP_LOW), right, at(STRIP_HIGH))
+            strip = at((STRIP_LOW + STRIP_HIGH) / 2)
             rect(cell, LI, first.x, strip - 0.1, right, strip + 0.1)
             count = max(2, int((right - first.x) // 5.0) + 1)
             for index in range(count):
                 xc = first.x + 0.25 + index * (right - first.x - 0.5) / (count - 1)
                 square(cell, LICON, snap(xc), strip, CUT)
             rect(cell, PSDM if row.kind == "nfet" else NSDM, first.x - IMPLANT,
-                 y0 + STRIP_LOW - 0.25, right + IMPLANT, y0 - IMPLANT)
+                 at(STRIP_LOW - 0.25), right + IMPLANT, at(-IMPLANT))
             if row.kind == "pfet":
-                rect(cell, NWELL, first.x - WELL, y0 + STRIP_LOW - WELL,
-                     right + WELL, y0 + height + WELL)
+                rect(cell, NWELL, first.x - WELL, at(STRIP_LOW - WELL),
+                     right + WELL, at(height + WELL))
             mos = [e for e in row.elements if e.kind in ("nfet", "pfet")]
-            bar = y0 + height + BAR_GAP
-            rect(cell, NPC, mos[0].x, bar + 0.015, mos[-1].x + mos[-1].width, bar + BAR_HEIGHT - 0.015)
+            bar = height + BAR_GAP
+            rect(cell, NPC, mos[0].x, at(bar + 0.015), mos[-1].x + mos[-1].width,
+                 at(bar + BAR_HEIGHT - 0.015))
+
+        # gate to drain links, and rail pins dropped to the tap strip on li
+        for element in row.elements:
+            if element.kind not in ("nfet", "pfet"):
+                continue
+            _, pins = self.element_cell(element, height, row.top_aligned)
+            if self.diode(row, element):
+                (xg, yg), = [(x, y) for x, y, terminal in pins if terminal == "G"]
+                xd, yd = max((x, y) for x, y, terminal in pins if terminal == "D")
+                yc = yg + 0.06 + CUT / 2
+                rect(cell, MET1, element.x + xg - STUB / 2, at(yc - 0.145),
+                     element.x + xd + STUB / 2, at(yc + 0.145))
+                if self.on_strip(row, element, "D"):
+                    rect(cell, MET1, element.x + xd - STUB / 2, at(yd),
+                         element.x + xd + STUB / 2, at(yc))
+            for x, y, terminal in pins:
+                if terminal != "G" and self.on_strip(row, element, terminal):
+                    rect(cell, LI, element.x + x - 0.1, at(STRIP_LOW + 0.15),
+                         element.x + x + 0.1, at(y + 0.06))
+                    rect(cell, MET1, element.x + x - STUB / 2, at(y),
+                         element.x + x + STUB / 2, at(y + 0.35))
+
+        # met1 over the mcons of taps that take no stub
+        for element in row.elements:
+            if element.kind in ("ptap", "ntap") and self.on_strip(row, element, "B"):
+                _, pins = self.element_cell(element, height, row.top_aligned)
+                for x, y, _ in pins:
+                    rect(cell, MET1, element.x + x - STUB / 2, at(y),
+                         element.x + x + STUB / 2, at(height - 0.02))
 
         # stubs, vias and tracks
+        # An upper stub that lands next to a lower via of its own net is
+        # joined to it on met1 instead of taking a second via.
+        below = [(x, net) for other in self.rows if other.channel_y == row.channel_y
+                 and not other.flipped for _, x, _, net in self.pins(other)]
         for element, x, y, net in self.pins(row):
             number, _, _ = row.tracks[net]
             ty = self.track_y(row, number)
-            rect(cell, MET1, x - STUB / 2, y0 + y, x + STUB / 2, ty + 0.16)
-            square(cell, VIA1, x, ty, 0.15)
+            rect(cell, MET1, x - STUB / 2, at(y), x + STUB / 2, ty + sign * 0.16)
+            near = [other_x for other_x, other in below
+                    if row.flipped and other == net and abs(other_x - x) < 0.45]
+            if near:
+                rect(cell, MET1, min([x] + near) - STUB / 2, ty - 0.16,
+                     max([x] + near) + STUB / 2, ty + 0.16)
+            else:
+                square(cell, VIA1, x, ty, 0.15)
         for net, (number, low, high) in row.tracks.items():
             ty = self.track_y(row, number)
             if net in self.risered and net not in self.local:
