@@ -19,7 +19,8 @@ module oloid_rms(VDD, VSS, IIN, VREF, IOUT);
 
     // current conveyor and its matched diodes
     parameter real    r_conv      = 5e6      from (0:inf);
-    parameter real    t_copy      = 30e-6    from (0:inf);
+    parameter real    t_copy_pos  = 30e-6    from (0:inf);
+    parameter real    t_copy_neg  = 30e-6    from (0:inf);
     parameter real    i_floor     = 30e-12   from (0:inf);
     parameter real    gain_neg    = 1.0      from (0:inf);
 
@@ -42,7 +43,7 @@ module oloid_rms(VDD, VSS, IIN, VREF, IOUT);
     parameter real    gain_step   = 0.60/63  from (0:inf);
     parameter real    i_leak      = 0.0;
 
-    real v_in, i_conv, spread, i_pos, i_neg, c_diode, i_abs;
+    real v_in, i_conv, spread, i_pos, i_neg, c_pos, c_neg, i_abs;
     real i_filter, i_fb, ratio, log_ratio, err, i_sq, v_cap;
 
     analog begin
@@ -59,12 +60,13 @@ module oloid_rms(VDD, VSS, IIN, VREF, IOUT);
         // Its capacitance gives the time constant t_copy at 1 nA and the
         // slow tail after each reversal, and both diodes carry half the
         // floor at zero input.
-        spread  = sqrt(i_conv * i_conv + i_floor * i_floor);
-        c_diode = t_copy * 1e-9 / $vt;
-        i_pos   = 1e-9 * limexp(V(diode_pos) / $vt);
-        i_neg   = 1e-9 * limexp(V(diode_neg) / $vt);
-        I(diode_pos) <+ ddt(c_diode * V(diode_pos)) + i_pos - 0.5 * (spread + i_conv);
-        I(diode_neg) <+ ddt(c_diode * V(diode_neg)) + i_neg - 0.5 * (spread - i_conv);
+        spread = sqrt(i_conv * i_conv + i_floor * i_floor);
+        c_pos  = t_copy_pos * 1e-9 / $vt;
+        c_neg  = t_copy_neg * 1e-9 / $vt;
+        i_pos  = 1e-9 * limexp(V(diode_pos) / $vt);
+        i_neg  = 1e-9 * limexp(V(diode_neg) / $vt);
+        I(diode_pos) <+ ddt(c_pos * V(diode_pos)) + i_pos - 0.5 * (spread + i_conv);
+        I(diode_neg) <+ ddt(c_neg * V(diode_neg)) + i_neg - 0.5 * (spread - i_conv);
 
         // matched copies, the negative half with its own gain
         i_abs = i_pos + gain_neg * i_neg;

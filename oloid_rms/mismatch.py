@@ -26,18 +26,19 @@ def sigma_vt(model, width, length):
 GAIN = re.compile(r"^gain (\d+) ([+-]) = (\S+)$")
 
 
-def control(paths):
+def control(paths, sign):
+    """Gains of one polarity, the nominal first, then each path's with its
+    threshold raised by STEP."""
     lines = []
     for index, path in enumerate(["nominal", *paths]):
         if index:
             lines.append(f"alter @{path}[delvto]={STEP}")
         # each value is printed in the plot of its own operating point
-        for sign in ("+", "-"):
-            lines += [f"alter idc dc={sign}1n", "op", "let output = i(vout)",
-                      f"echo \"gain {index} {sign} = $&output\""]
-        if index:
-            lines.append(f"alter @{path}[delvto]=0")
-        lines.append("destroy all")
+        lines += [f"alter idc dc={sign}1n", "op", "let output = i(vout)",
+                  f"echo \"gain {index} {sign} = $&output\""]
+        # Setting the threshold back left later points drifting away from
+        # the nominal part, so the circuit is read in again instead.
+        lines += ["destroy all", "reset"]
     return "\n".join(lines)
 
 
@@ -58,6 +59,16 @@ def read_gains(log, count):
     return [(outputs[k]["+"] + outputs[k]["-"]) / 2 / 1e-9 for k in range(count + 1)]
 
 
+# A 1 mV step that moves the gain by more than this has found another
+# operating point, not a sensitivity.
+JUMP = 0.1
+
+
+def jumps(found, nominal, shifted):
+    """Devices whose step moved the gain by more than JUMP."""
+    return [device.path for device, gain in zip(found, shifted) if abs(gain / nominal - 1) > JUMP]
+
+
 def shares(found, nominal, shifted):
     """Per-device and per-block contribution to sigma(G) in percent."""
     rows = []
@@ -74,21 +85,28 @@ def shares(found, nominal, shifted):
 
 def main():
     try:
-        setting = CommandSetting("build/mismatch", corner=False)
+        setting = CommandSetting("build/mismatch")
         header = setting.header
     except (OSError, SimulationError) as error:
         print(f"mismatch: {error}", file=sys.stderr)
         return 2
     netlist, folder = setting.netlist, setting.folder
+
+    # Each polarity's operating points start from the nominal part's, solved
+    # once from scratch, because gmin stepping fails on some shifted devices.
     try:
         found = transistors(netlist + "\n" + accuracy.top_text())
         chunks = [found[k::WORKERS] for k in range(WORKERS)]
+        _, starts = accuracy.reference_starts(header, netlist, folder / "reference", setting.corner)
 
         def run(index):
             chunk = chunks[index]
-            text = accuracy.deck("mismatch sensitivities", header, netlist,
-                                 accuracy.testbench(32), control([d.path for d in chunk]))
-            return read_gains(run_deck(text, folder / f"part{index}", "run"), len(chunk))
+            logs = []
+            for sign, name in (("+", "pos"), ("-", "neg")):
+                text = accuracy.deck("mismatch sensitivities", header + "\n" + starts[f"{sign}1"], netlist,
+                                     accuracy.testbench(32), control([d.path for d in chunk], sign))
+                logs.append(run_deck(text, folder / f"part{index}_{name}", "run"))
+            return read_gains("\n".join(logs), len(chunk))
 
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
             results = list(pool.map(run, range(WORKERS)))
@@ -98,6 +116,11 @@ def main():
     nominal = results[0][0]
     ordered = [d for chunk in chunks for d in chunk]
     shifted = [g for result in results for g in result[1:]]
+    jumped = jumps(ordered, nominal, shifted)
+    if jumped:
+        print(f"mismatch: {len(jumped)} steps of {STEP * 1e3:g} mV moved the gain by more than "
+              f"{100 * JUMP:g}%: {', '.join(jumped[:5])}", file=sys.stderr)
+        return 1
     rows, blocks, total = shares(ordered, nominal, shifted)
     table = sorted(rows, key=lambda row: -row[2])
     (folder / "devices.txt").write_text(

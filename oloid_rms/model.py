@@ -46,7 +46,7 @@ RECORD_CREST_FACTORS = tuple(range(1, 11))
 
 # in the order of the parameter file
 PARAMETERS = (
-    "vref_level", "c_in", "r_conv", "t_copy", "i_floor", "gain_neg", "gain_fb",
+    "vref_level", "c_in", "r_conv", "t_copy_pos", "t_copy_neg", "i_floor", "gain_neg", "gain_fb",
     "fb_decade", "err_r0p5", "err_r2", "err_r4", "err_r10", "tau", "gain_out", "gain_fixed",
     "gain_step", "i_leak",
 )
@@ -166,16 +166,17 @@ def read_points(log, names):
     return {name: found[name] for name in names}
 
 
-def run_points(points, header, netlist, folder, vdd, response=False, scale=1.0, start=""):
+def run_points(points, header, netlist, folder, vdd, response=False, scale=1.0, start="", sign=1):
     """Operating points of the split converter, and with response the AC
-    analysis at the unit point. Every current is scaled by
-    scale, and each point keeps the input and filter currents it ran at."""
+    analysis at the unit point, or at its negative with sign -1. Every
+    current is scaled by scale, and each point keeps the input and filter
+    currents it ran at."""
     control = []
     for name, (input_current, filter_current, code) in points.items():
         control += point_lines(name, scale * input_current, scale * filter_current, code, vdd)
-    levels = {"unit": scale * LEVEL}
+    levels = {"unit": sign * scale * LEVEL}
     if response:
-        control += setting_lines(levels["unit"], levels["unit"], trim.NOMINAL_CODE, vdd)
+        control += setting_lines(levels["unit"], scale * LEVEL, trim.NOMINAL_CODE, vdd)
         control += [
             f"ac dec 1 {AC_START:g} {INPUT_FREQUENCY:g}",
             "let gain_ac = abs(i(vout))",
@@ -217,12 +218,12 @@ def run_points(points, header, netlist, folder, vdd, response=False, scale=1.0, 
 NUDGES = (1.0, 1.03, 0.97)
 
 
-def run_nudged(points, header, netlist, folder, vdd, response=False, start=""):
+def run_nudged(points, header, netlist, folder, vdd, response=False, start="", sign=1):
     failures = []
     for scale in NUDGES:
         try:
             return run_points(points, header, netlist, Path(folder) / f"scale_{scale:g}", vdd,
-                              response, scale, start)
+                              response, scale, start, sign)
         except SimulationError as error:
             failures.append(f"scale {scale:g}: {error}")
     raise ModelError("; ".join(failures))
@@ -357,31 +358,39 @@ def fit_output(points):
             "gain_fixed": fixed * scale, "gain_step": step * scale, "i_leak": leak}
 
 
-def fit_input(unit, copy):
-    """c_in, r_conv and t_copy at the unit point. unit is (level, input
-    impedance at 1 kHz), copy the squarer's AC current over V(IIN) - V(VREF).
+def copy_lag(copy, what):
+    """Time constant of a first-order lag from its response at INPUT_FREQUENCY."""
+    if not (copy.real > 0 and copy.imag < 0):
+        raise ModelError(f"{what} {copy:g} does not lag the input current")
+    return -copy.imag / copy.real / (2 * math.pi * INPUT_FREQUENCY)
+
+
+def fit_input(unit, copy, copy_negative):
+    """c_in, r_conv and each polarity's t_copy at the unit point. unit is
+    (level, input impedance at 1 kHz), copy and copy_negative the squarer's
+    AC current over V(IIN) - V(VREF) at +1 nA and -1 nA.
 
     Without the source's 1 GOhm and 0.5 pF the model's admittance is
     j w c_in + 1 / r_conv, and the squarer follows the conveyor's current
-    through the diodes' pole, 1 / (1 + j w t_copy)."""
+    through each polarity's diode pole, 1 / (1 + j w t_copy). At -1 nA the
+    squarer current falls as the input rises, so its response is negated."""
     _, impedance = unit
     omega = 2 * math.pi * INPUT_FREQUENCY
-    if impedance == 0 or copy == 0:
-        raise ModelError("zero input impedance or squarer response")
+    if impedance == 0:
+        raise ModelError("zero input impedance")
     admittance = 1 / impedance - complex(1 / SOURCE_RESISTANCE, omega * SOURCE_CAPACITANCE)
     if admittance.real <= 0:
         raise ModelError(f"input conductance {admittance.real:g} S is not positive")
     if admittance.imag < 0:
         raise ModelError(f"input susceptance {admittance.imag:g} S is inductive, not a node capacitance")
-    if not (copy.real > 0 and copy.imag < 0):
-        raise ModelError(f"squarer response {copy:g} does not lag the input current")
     return {"c_in": admittance.imag / omega, "r_conv": 1 / admittance.real,
-            "t_copy": -copy.imag / copy.real / omega}
+            "t_copy_pos": copy_lag(copy, "squarer response at +1 nA"),
+            "t_copy_neg": copy_lag(-copy_negative, "negated squarer response at -1 nA")}
 
 
 def parameters_from(points):
     params = {"vref_level": positive(points["unit"]["vref"], "VREF level")}
-    params.update(fit_input(points["impedance"]["unit"], points["copy"]))
+    params.update(fit_input(points["impedance"]["unit"], points["copy"], points["copy_negative"]))
     params.update(fit_squarer(points, params["r_conv"]))
     params["tau"] = fit_tau(points["response"])
     params.update(fit_output(points))
@@ -617,9 +626,12 @@ def main():
                     for chain in CHAINS]
             runs.append(pool.submit(run_nudged, {}, header, netlist, folder / "ac", vdd, response=True,
                                     start=starts["corner"]["+1"]))
+            negative = pool.submit(run_nudged, {}, header, netlist, folder / "ac_negative", vdd, response=True,
+                                   start=starts["corner"]["-1"], sign=-1)
             points = {}
             for run in runs:
                 points.update(run.result())
+            points["copy_negative"] = negative.result()["copy"]
             params = parameters_from(points)
             write_parameters(folder / "parameters.txt", params)
             params = read_parameters(folder / "parameters.txt")

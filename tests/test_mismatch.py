@@ -81,3 +81,20 @@ def test_read_gains_in_order():
 def test_missing_or_garbled_gain_fails(log):
     with pytest.raises(SimulationError):
         mismatch.read_gains(log, 1)
+
+
+@pytest.mark.parametrize("sign", ["+", "-"])
+def test_control_runs_one_polarity_and_restores_each_device(sign):
+    text = mismatch.control(["m.a", "m.b"], sign)
+    assert text.count(f"alter idc dc={sign}1n") == 3
+    assert "alter idc dc=" + ("-" if sign == "+" else "+") not in text
+    assert text.count("alter @m.a[delvto]=0.001") == 1 and text.count("alter @m.b[delvto]=0.001") == 1
+    assert text.count("reset") == 3
+    assert text.index("alter @m.a[delvto]=0.001") < text.index("reset", text.index("gain 1")) \
+        < text.index("alter @m.b[delvto]=0.001")
+
+
+@pytest.mark.parametrize("shifted, jumped", [([1.05, 0.95], []), ([1.2, 0.99], ["a"]), ([1.0, 0.85], ["b"])])
+def test_jumps_name_steps_that_found_another_point(shifted, jumped):
+    found = [Transistor(path, "blk", path, "sky130_fd_pr__nfet_01v8", 1.0, 1.0, "d", "s") for path in ("a", "b")]
+    assert mismatch.jumps(found, 1.0, shifted) == jumped

@@ -167,27 +167,34 @@ def copy_of(t_copy, gain=2.0):
 
 
 def test_input_fit_recovers_a_known_conveyor():
-    fitted = model.fit_input((model.LEVEL, impedance_of(0.8e-12, 4.8e6)), copy_of(35e-6))
+    fitted = model.fit_input((model.LEVEL, impedance_of(0.8e-12, 4.8e6)), copy_of(35e-6), -copy_of(20e-6))
     assert fitted["c_in"] == pytest.approx(0.8e-12, rel=1e-6)
     assert fitted["r_conv"] == pytest.approx(4.8e6, rel=1e-6)
-    assert fitted["t_copy"] == pytest.approx(35e-6, rel=1e-6)
+    assert fitted["t_copy_pos"] == pytest.approx(35e-6, rel=1e-6)
+    assert fitted["t_copy_neg"] == pytest.approx(20e-6, rel=1e-6)
 
 
 def test_input_fit_keeps_resistance_and_capacitance_apart():
-    fitted = model.fit_input((model.LEVEL, impedance_of(2e-12, 1e6)), copy_of(10e-6))
+    fitted = model.fit_input((model.LEVEL, impedance_of(2e-12, 1e6)), copy_of(10e-6), -copy_of(10e-6))
     assert (fitted["c_in"], fitted["r_conv"]) == (pytest.approx(2e-12, rel=1e-6), pytest.approx(1e6, rel=1e-6))
 
 
-@pytest.mark.parametrize("unit, copy", [
-    (impedance_of(0.8e-12, 4.8e6), copy_of(-35e-6)),          # squarer leads the input
-    (impedance_of(0.8e-12, 4.8e6), -copy_of(35e-6)),          # squarer output reversed
-    (impedance_of(-0.8e-12, 4.8e6), copy_of(35e-6)),          # inductive input
-    (impedance_of(0.8e-12, -4.8e6), copy_of(35e-6)),          # negative conductance
-    (0, copy_of(35e-6)),
+def test_input_fit_keeps_the_polarities_apart():
+    fitted = model.fit_input((model.LEVEL, impedance_of(1e-12, 5e6)), copy_of(20e-6), -copy_of(40e-6))
+    assert (fitted["t_copy_pos"], fitted["t_copy_neg"]) == (pytest.approx(20e-6), pytest.approx(40e-6))
+
+
+@pytest.mark.parametrize("unit, copy, negative", [
+    (impedance_of(0.8e-12, 4.8e6), copy_of(-35e-6), -copy_of(20e-6)),   # squarer leads the input
+    (impedance_of(0.8e-12, 4.8e6), -copy_of(35e-6), -copy_of(20e-6)),   # squarer output reversed
+    (impedance_of(0.8e-12, 4.8e6), copy_of(35e-6), copy_of(20e-6)),     # negative half not reversed
+    (impedance_of(-0.8e-12, 4.8e6), copy_of(35e-6), -copy_of(20e-6)),   # inductive input
+    (impedance_of(0.8e-12, -4.8e6), copy_of(35e-6), -copy_of(20e-6)),   # negative conductance
+    (0, copy_of(35e-6), -copy_of(20e-6)),
 ])
-def test_input_fit_rejects_a_wrong_response(unit, copy):
+def test_input_fit_rejects_a_wrong_response(unit, copy, negative):
     with pytest.raises(model.ModelError):
-        model.fit_input((model.LEVEL, unit), copy)
+        model.fit_input((model.LEVEL, unit), copy, negative)
 
 
 def test_rectified_takes_the_source_share_and_the_floor():
@@ -242,7 +249,7 @@ def test_model_card_carries_every_parameter():
 def test_failed_point_is_repeated_nudged(monkeypatch, tmp_path):
     scales = []
 
-    def fake_run(points, header, netlist, folder, vdd, response=False, scale=1.0, start=""):
+    def fake_run(points, header, netlist, folder, vdd, response=False, scale=1.0, start="", sign=1):
         scales.append(scale)
         if scale == 1.0:
             raise SimulationError("no operating point")
