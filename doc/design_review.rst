@@ -295,3 +295,135 @@ extracted core is named, and each names its run. "Whole sign-off run" is the
        signoff/core.toml writes its three corners.
      - ``signoff run signoff/core.toml``: LVS catches the fault (143 nets
        against 126); DRC and LVS pass on the clean core.
+
+4 Findings on the second landing and on the rebuilt conveyor plan
+=================================================================
+
+The second landing was reviewed from a clean clone with one transient of
+the extracted core saved (R26 to R30, R36, R37), and the plan revised for
+those findings was reviewed by reading (R31 to R35). The conveyors were
+then rebuilt as two-node loops (design failure note 19). Each finding, what
+was done and the run that now covers it are listed in the following table.
+"Whole sign-off run" is the ``.ci/run`` quoted in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run, figure
+   * - R26
+     - The rectifier loop holds about ten high-impedance nodes, and drawn
+       its margin falls to -1.0 deg at ff_hot.
+     - blocks stability and the 10 nA rows
+     - Two high-impedance nodes a loop (the conveyor node and the inverter
+       output Y), gain falling with the output current by a replica of the
+       conducting output device, loop devices drawn first.
+     - ``stability`` row, extracted: 53.85 deg at ff_hot, 60.94 deg at tt and 63.30 deg at ss_cold, each the rectifier loop at +1 nA (``signoff sim signoff/oloid_rms.toml stability`` on revision c48cebd). The bench prints
+       each node's pole and capacitance (C on IIN about 690 fF with the
+       source, on Y about 48 fF extracted against 26 fF on the
+       schematic). 10 nA rows: README table.
+   * - R27
+     - The trip-point integrator takes 126 us to reverse at a 1 nA square
+       edge, which costs model_cf4.
+     - blocks model_cf4
+     - No integrator. The reversal is now set by the matched diode nodes,
+       which must charge from their rest current at each onset (design
+       failure note 20).
+     - ``rectifier_step`` at tt: the abs copy within 5% 159.5 us after a
+       1 nA edge (loop 27 us), 1.65% of a half period parked (``signoff
+       sim benches/review.toml rectifier_step``), reversal open and listed.
+       model_cf4 on the conveyor model: README table, open and listed.
+   * - R28
+     - sigma(G) of 5.0 to 5.45% with a mean of +1.8 to +2.5%, and the
+       waveform error taking most of the 3%.
+     - blocks gain_untrimmed
+     - The rebuilt conveyors; the waveform error broken down by block
+       (``make breakdown``).
+     - gain row, 90 samples on the extraction: -9.54 to +13.04%, mean
+       +1.29 to +2.13%, sigma 5.2 to 5.7% (whole sign-off
+       run). Breakdown at ss_cold: sine against DC -0.30%,
+       rectifier -1.09%, squarer -0.19%, filter +0.99% (``signoff sim
+       benches/review.toml breakdown --corner ss_cold``, schematic).
+   * - R29
+     - At ff, 1.62 V and 70 C the hold line never crosses 0.9 V, and the
+       filter reads 2 to 4.5% high.
+     - crossing not covered
+     - The hold's charge path opens after the start-up kick, and the bench
+       measures the release at half the supply (design failure note 21).
+     - ``make crossings``: released at 1269 us there, 654 us after the
+       outputs settle. The filter still reads +2.3 to +4.5% there and the
+       trim gain moves 0.68% from 1 to 10 nA (range crossings document).
+   * - R30
+     - HOLD is released 111 us before the splitter's outputs settle at
+       ff_hot.
+     - minor
+     - As R29.
+     - ``bias`` bench: 216 us after the outputs settle at ff_hot, 518 us or
+       more at every other corner and crossing.
+   * - R31
+     - A source-coupled complementary output pair puts a pfet source on
+       IIN.
+     - blocks every ss_cold row
+     - nfet sink on the matched nfet diode, nfet follower into the matched
+       pfet diode, and a common-gate device on Y for the sink's inversion.
+       Headroom table first.
+     - Conveyor headroom document: least margin 73 mV (VREF buffer's XQ
+       at -17.3 nA), IIN window 0.495 to 0.697 V with the trip point at
+       0.512 V at ss_cold (``signoff sim benches/review.toml branches
+       --corner ss_cold``).
+   * - R32
+     - The figures used one node's state; with VREF's the IIN port needs
+       14 mV at 1 nA and 50 mV at 10 nA, and the edge charge 2.4%.
+     - costs every row (1) case
+     - Both nodes in every figure.
+     - ``input_node`` at tt: +5.6 and -5.9 mV at +-1 nA, +47.6 and -31.7
+       mV at +-10 nA, share change 0.18% (DC) and 0.28% (sine) from 1 to
+       10 nA. ``rectifier_step``: 1.65% parked.
+   * - R33
+     - The VREF buffer's replica sits at VREF, so it needs its own gain
+       bound and a capacitor.
+     - blocks the VREF margin
+     - 3 pF of MIM on VREF as its own cell (cref), outside the core.
+     - ``stability`` row, VREF loop: least 63.33 deg at ff_hot, at +1 nA (``signoff sim signoff/oloid_rms.toml stability`` on revision c48cebd).
+   * - R34
+     - The replica's effective ratio falls with the level and moves with
+       its mismatch.
+     - costs margin at 10 nA
+     - Replica and follower of one unit, ratios by unit count; margin run
+       on mismatch samples.
+     - ``make stability-mismatch``: ten fixed-seed samples on the extraction, least
+       50.11 deg at ss_cold and 40.30 deg at ff_hot, where two samples
+       fall below 45 deg (the rectifier loop at +1 nA, whose crossover
+       moves from 49 to 73 kHz over the samples). The row judges the nominal part; the margin on mismatch stands in design failure note 23.
+   * - R35
+     - The reversal is about 14 us, not 6 us, and doubling the amplifier
+       current costs about 0.48 uW.
+     - the plan's 10 us missed
+     - Reversal aimed at 15 us, amplifier current not doubled.
+     - Loop reversal 27 to 47 us at a 1 nA edge over the corners; power
+       row 0.430 uW at tt (whole sign-off run). The
+       two loops with their rails take 40.0 nA idle and 107.7 nA at a
+       10 nA sine at tt (``input_node`` bench), against 30 and 78 nA of
+       the second circuit.
+   * - R36
+     - The amplifier labelled an inverter was a pfet differential pair
+       against a trip reference.
+     - technique missing
+     - A subthreshold inverter, both gates on the conveyor node, on a
+       servoed upper rail VH that both conveyors share, so the trip points
+       track.
+     - ``input_node`` at tt, ss_cold and ff_hot: V(IIN) - V(VREF) within
+       5.9 mV at +-1 nA at every corner. Mismatch samples of V(IIN) -
+       V(VREF) were not run.
+   * - R37
+     - At tt VREF rang near 45 kHz after each crossing and V(IIN) -
+       V(VREF) reached +-150 mV at 10 nA.
+     - costs every 10 nA row at tt
+     - As R26 and R32.
+     - 10 nA rows at tt on the extraction: +0.78% (sine), +1.02%
+       (triangle), -0.38% (square) after trim (whole sign-off
+       run).

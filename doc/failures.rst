@@ -1368,3 +1368,256 @@ accuracy bench at ff_hot on a scratch configuration with the core's
 schematic). The 1 nA rows read -1.36%, -0.76% and -1.46%. The 300 pA
 stretch row reads -8.99% there, against -7.47% for the earlier design
 extracted.
+
+20 Crest-factor rows with the conveyor model
+============================================
+
+20.1 Model of the conveyor
+--------------------------
+
+The rebuilt conveyors have no trip integrator, and the model's input law
+(a class-AB pair behind an integrator) no longer fitted them: the model
+bench on the schematic gave c_in = 15.7 pF and iq = 1.34 nA, and the model
+read +7.5% at crest factor 1 and -36.8% at crest factor 4, with the
+agreement at +10.9% (``signoff sim`` of the model bench at tt on a scratch
+configuration with the core's schematic). The model now holds IIN within
+r_conv times the conveyor current of VREF, and gives each polarity's
+matched diode a node whose capacitance sets the time constant t_copy at
+1 nA. r_conv and c_in come from the input admittance at 1 kHz, and t_copy
+from the phase of the squarer's current against V(IIN) - V(VREF) at the
+same point. With it the schematic reads r_conv 5.07 MOhm, t_copy 47.2 us,
+agreement -1.44% and crest factor 1 +0.85% at tt. On the redrawn
+extraction the same model read an agreement of -2.22% at tt and -2.04% at
+ss_cold, over the 2% limit, because the lag fitted at +1 nA (two diode
+nodes in series, SK and DPL) was also given to the negative half, which
+has only DPL. Each polarity's lag is now fitted at its own point (t_copy
+54.7 us at +1 nA and 43.2 us at -1 nA at tt), and the agreement reads
+-1.49% at tt and -1.34% at ss_cold (``signoff sim signoff/oloid_rms.toml
+model --corner tt,ss_cold``).
+
+20.2 Cause
+----------
+
+The model then reads -18.6%, -37.4% and -55.8% at crest factors 2, 3 and
+4 (tt, schematic), and with both lags fitted on the extracted core -19.1%,
+-38.1% and -56.1% at tt and -17.4%, -34.8% and -52.3% at ss_cold. The transistors agree in kind. The converter's own deck driven
+with the pulse trains (a 40 ms transient at tt, code 32, mean over 30 to
+40 ms) reads -9.4% at crest factor 2 and -41.1% at crest factor 4.
+
+A 6 ms run of the crest-factor-4 deck with the current of XPA1C (one abs
+copy) and of the squarer's output cascode saved shows the mechanism. Each
+4 nA pulse lasts 62.5 us. The conveyor follows within a few us (V(IIN) -
+V(VREF) settles at 20 mV), but the abs copy stays at its 40 pA rest for
+30 us after a positive onset and 17 us after a negative one, and reaches
+90% of 4 nA only near the end of the pulse. A positive pulse must first
+charge the sink's diode node SK and then the abs diode node DPL, each from
+its rest current, which takes C n UT ln(I / I_rest) / I, about 15 to 30 us
+with the 56 and 128 um2 diodes. The squarer's output follows another 20 to
+25 us later. After the pulse both nodes give their charge back as a tail
+of about 1 / (1 + t / tau), so no charge is lost, but the pulse reaches
+the squarer smeared over two to three times its width and its mean square
+falls. Which part of the tail belongs to the squarer's own nodes was not
+isolated.
+
+20.3 Attempts
+-------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - cf2, cf3, cf4 (model, tt, schematic)
+   * - 1
+     - conveyors rebuilt without the trip integrator (the taken design)
+     - -18.6%, -37.4%, -55.8% (transistors: -9.4% and -41.1% at cf2 and
+       cf4)
+   * - 2
+     - matched diodes at a quarter of the area (XDN, XNF, XDNR W = 14 um
+       L = 1 um, XDP, XPA1, XPA2 W = 32 um L = 1 um)
+     - -9.3%, -18.0%, -28.1%, t_copy 22.6 us, agreement -0.10%
+   * - 3
+     - ideal 1 nA standing current into SK, with 1 nA taken from each abs
+       line (transistors only, crest factor 4)
+     - -55.5% (transistors)
+
+Attempt 2 halves the lag but leaves every row above 9%, and it doubles the
+copies' sigma(VT), while the untrimmed gain row is met with only 2% to
+spare (+13.04% at ff_hot on the extraction). It was not taken. Attempt 3
+was meant to show the benefit of a diode that never goes cold, but the
+sink's twin XNFC has its gate on the sink line, so the standing current
+reached DPL only during positive pulses, and the subtraction took current
+from the abs lines in the negative ones. It shows nothing about the warm
+diode itself.
+
+20.4 Analysis
+-------------
+
+A pulse of width T = P / (2 CF^2) at amplitude CF x 1 nA must not spend
+more than about 1% of T charging the abs path, so that the RMS stays
+within 3%. At crest factor 4 that is under 1 us, which asks for a few
+tens of fF on each diode node, against the 0.3 to 1 pF that the matched
+copies need for the untrimmed gain spread. A diode kept warm by a
+standing current that is subtracted after the copies would shorten the
+charge to C n UT ln((I_b + I) / I_b) / I, but the subtraction's mismatch
+adds an offset to abs(Iin) of I_b times the sources' sigma, which at 1 nA
+costs about as much as it saves. The squarer's input diodes have the same
+problem. The rows model_cf2, model_cf3 and model_cf4 stay listed with
+their figures, and so does the squarer_pair_width fault, which was caught
+by model_cf3.
+
+21 Filter hold release
+======================
+
+The splitter released HOLD 111 us before its outputs settled within 1% at
+ff_hot, and at ff, 1.62 V and 70 C the bias bench showed no release at all.
+Both runs were repeated with V(D) saved (the bias bench on copies of the
+cells). At ff_hot the start-up detector kicks a second time at the end of
+the supply ramp, because S charges too slowly to follow VDD, and IBRECT
+settles only at 1104 us. The first kick had already charged D, which
+crossed the inverter threshold at 993 us, during the second kick. At ff
+and 1.62 V the first kick charged D to 0.22 V while VDD was only 0.74 V,
+above that corner's inverter threshold, so HOLD never rose and the clamp
+was never applied. A threshold at half the supply in the bench still shows
+no crossing there, so the fixed 0.9 V was not the fault.
+
+A pfet XMHS with its gate on K now opens D's charge path only after the
+kick, so the 1.1 ms delay runs from the end of the kick. An nfet reset on
+D was tried first and gave margins of 650 us or more, but the converter's
+operating point then failed at ss_cold, even with the reset held off, so D
+has no path to VSS. The bench now measures the release at half the final
+supply. The hold margin (release less the last time an output is outside
+1%) reads as follows (``signoff sim benches/review.toml bias`` and
+``signoff sim benches/crossings.toml bias`` on the cells with and without
+XMHS).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before
+     - After
+   * - tt
+     - +531 us
+     - +887 us
+   * - ss_cold
+     - +651 us
+     - +917 us
+   * - ff_hot
+     - -111 us
+     - +216 us
+   * - ff, 1.62 V, 70 C
+     - no release
+     - +654 us
+   * - ss_cold, passives low
+     - +396 us
+     - +657 us
+   * - ff_hot, passives high
+     - +186 us
+     - +518 us
+
+On the extracted core the start-up row moved from 22.38 to 23.89 ms at tt,
+25.97 to 25.49 ms at ss_cold and 21.47 to 22.32 ms at ff_hot, and settling
+stayed within 23.9 ms. The output spike near 3 ms in the start-up record,
+which does not depend on the release time, grew from 6.3 to 11.2 times the
+final output at tt. No row judges it.
+
+21.1 Trim gain at ff, 1.62 V, 70 C
+----------------------------------
+
+At that crossing the trim bench reads g32 1.0129 at 1 nA and 1.0061 at
+10 nA. Operating points at code 32 put the whole shift in the trim
+mirror's output against input, not in the output mirror. It is reverse
+leakage of the pfet drains to their n-well, about 0.3 pA for each W = 4 um
+L = 20 um unit at 70 C. The diode side and the output copies leak in
+proportion, but the output cascodes' junctions (XMPFC and the XMB*_C
+devices, about 8 pA in all) have no counterpart on the diode side and add
+a fixed +9 pA to IOUT, +0.9% at 1 nA and +0.09% at 10 nA. With only those
+junction areas set to zero the shift falls to 0.06%. The shift grows
+steeply with temperature (0.08% at 50 C, 2.8% at 85 C at ff and 1.62 V).
+The trim block was not changed. No row of the specification is judged at
+that crossing, and the figure is kept in the range crossings document.
+
+22 Waveform operating point on the extraction at ss_cold
+========================================================
+
+On the redrawn core the 10 nA sine of the accuracy command found no
+operating point at ss_cold with KLU (dynamic gmin, true gmin and source
+stepping all failed from the +1 nA start), while the same deck cut to its
+operating point converges with the default solver. A waveform whose run
+fails is now run once more without KLU. The command's other runs are
+unchanged.
+
+23 Phase margin on the extraction
+=================================
+
+The first drawing of the rebuilt conveyors read 51.39 deg at tt, 53.90 deg
+at ss_cold and 42.68 deg at ff_hot, each the rectifier loop at +1 nA,
+against 62.7 deg at ff_hot on the schematic (``signoff sim
+signoff/oloid_rms.toml stability``). The output pole of that loop fell
+from 520 to 270 kHz at tt as the capacitance on Y rose from 25.7 to
+48.6 fF. Isolating runs at ff_hot on copies of the extracted netlist, each
+with the wiring capacitors of some nets removed, gave the following least
+margins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wiring removed from
+     - Rectifier loop at +1 nA
+     - Whole row
+   * - nothing
+     - 42.68 deg
+     - 42.68 deg
+   * - VGN and PD of the sink path (26.6 and 18.8 fF)
+     - 59.89 deg
+     - 56.45 deg
+   * - Y (22.4 fF)
+     - 47.01 deg
+     - 47.01 deg
+   * - SENSE_IIN and FORCE_IIN
+     - 42.51 deg
+     - 42.51 deg
+   * - SK, SKR and DPL
+     - 43.36 deg
+     - 43.36 deg
+
+So the sink path's two low-impedance nodes, whose poles at 1 nA sit near
+300 to 500 kHz with that wiring, cost most of the margin. The loop rows of
+each conveyor were redrawn as one band, the nfet row below a shared
+channel and the pfet row above it, drawn upside down, so that Y, PD and
+VGN each take one met2 track. The wiring fell to 8.55 fF on VGN, 6.21 fF on
+PD and 10.75 fF on Y (8.47, 4.03 and 10.70 fF in the VREF buffer), and the
+row now reads 53.85 deg at ff_hot, 60.94 deg at tt and 63.30 deg at
+ss_cold, still the rectifier loop at +1 nA (the same command on the new
+drawing).
+
+On ten fixed-seed mismatch samples of the extraction (``make
+stability-mismatch``) the least margin is 50.11 deg at ss_cold and 40.30
+deg at ff_hot, where a second sample reads 43.55 deg. In both the
+rectifier loop's crossover at +1 nA moves from 49 to 73 kHz over the
+samples. The inverter's current, set by the replica on the shared rail, is
+the likely cause, but it was not isolated. The stability row judges the nominal
+part only, so it is met, and the margin on mismatch stays recorded here.
+
+24 Gain spread and its share table
+==================================
+
+With the rebuilt conveyors the untrimmed gain row is met on the
+extraction: 90 samples from -9.54% to +13.04%, with a mean of +1.37%,
++1.29% and +2.13% and a sigma of 5.48%, 5.67% and 5.20% at tt, ss_cold and
+ff_hot (whole sign-off run on the first drawing of the rebuilt conveyors).
+The sigma of 4% and the mean within 1% aimed at are not reached.
+
+The share table of ``make mismatch`` could not be made at ss_cold. Its
+first form solved every 1 mV step from scratch and stopped on an operating
+point that gmin and source stepping could not find. Started from the
+nominal part's operating point, the steps then drifted: each output
+stayed away from the nominal part after its threshold was set back, until
+the gains read 0.5 to 3.9 nA. The circuit is now read in again after every
+step, which removed the drift, but 27 steps of 1 mV in the squarer, the
+filter and the output mirror still move the gain by more than 10%, which
+is another operating point and not a sensitivity, and the command now
+refuses such a run. So the blocks' shares were not measured and no
+device was resized for the spread. The gain row's own samples, solved as
+whole parts from the nominal start, are not affected.

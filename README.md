@@ -105,10 +105,13 @@ The following targets serve design work and longer records outside CI.
 |---|---|
 | `make layout` | draws the core with layout/core.py into build/gds/core.gds |
 | `make gmid` | gm/ID tables of both devices at tt, ss_cold and ff_hot in build/gmid/ |
-| `make review` | block benches of the design review at tt, headroom at ss_cold |
-| `make mismatch` | each block's share of sigma(G) from 1 mV threshold sensitivities, at ss_cold |
+| `make review` | block benches of the design review at tt, headroom at ss_cold, the conveyors' branch table at three corners |
+| `make mismatch` | each block's share of sigma(G) from 1 mV threshold sensitivities, at ss_cold (stops at present, see signoff/pending) |
+| `make stability-mismatch` | phase margin of both loops on ten fixed-seed mismatch samples at ss_cold and ff_hot |
+| `make breakdown` | the rectifier's, squarer's and filter's shares of the 1 nA sine against DC error at ss_cold |
 | `make supply-blocks` | the squarer current shift with the ripple on one block's supply at a time |
 | `make crossings` | each block's shortest bench at the crossings of the ranges |
+| `make records` | linearity and crest factor on the model at each corner, and 30 trimmed mismatch samples at ss_cold and ff_hot (doc/records.rst) |
 | `make model` | compiles the Verilog-A model with OpenVAF into build/model/oloid_rms.osdi |
 | `make curves` | DC transfer and trim law on the extracted core at tt (benches/datasheet.toml) |
 | `make plots` | the datasheet's PNG curves in doc/, from `make curves` and the last whole sign-off run |
@@ -180,19 +183,22 @@ as the following equations.
 | Block | Equation |
 |---|---|
 | Input node | C_in dV/dt on V = V(IIN) - V(VREF), VREF held at vref_level |
-| Trip integrator | tau_trip dV_t/dt = -V, so that IIN sits at VREF at DC |
-| Class-AB pair | I_r = 2 iq sinh((V - V_t) / v_slope), drawn from IIN |
-| Matched copies | I_abs = sqrt(I_r^2 + i_floor^2), times gain_neg on the negative half |
+| Conveyor | I_c = V / r_conv, drawn from IIN |
+| Matched diodes | C_d dV_p/dt = (S + I_c) / 2 - I_p and C_d dV_n/dt = (S - I_c) / 2 - I_n, with I_p,n = 1 nA exp(V_p,n / UT), S = sqrt(I_c^2 + i_floor^2) and C_d = t_copy x 1 nA / UT |
+| Matched copies | I_abs = I_p + gain_neg I_n |
 | Squarer/divider | I_sq = (1 + err(I_abs / I_f)) I_abs^2 / (gain_fb (1 + fb_decade log10(I_f / 1 nA)) I_f) |
 | Log-domain low-pass | tau dI_f/dt = I_sq - I_f, with I_f = i_zero exp(V_cap / n UT) |
 | Output and trim mirrors | I_OUT = gain_out (gain_fixed + code gain_step) I_f + i_leak |
 
-The sinh law of the pair sets both the input conductance that leaves the
-source's 1 GOhm and 0.5 pF their share of the signal, and the dead band
-that the input current must slew across on the node at each crossing. The
-squarer error err is interpolated in ln(I_abs / I_f) between its values at
-ratios 0.5, 1 (zero by definition), 2, 4 and 10. OpenVAF compiles the model,
-and ngspice loads it with `pre_osdi` in the control section of each deck.
+The conveyor holds IIN within r_conv I_c of VREF, which sets the source's
+share of the signal. Each polarity's matched diode is a node whose
+capacitance gives the time constant t_copy at 1 nA. At a pulse onset the
+node must first charge from its rest current, and after the pulse it gives
+its charge back as a tail, which is what smears short pulses on the
+transistors (design failure note 20). The squarer error err is
+interpolated in ln(I_abs / I_f) between its values at ratios 0.5, 1 (zero
+by definition), 2, 4 and 10. OpenVAF compiles the model, and ngspice loads
+it with `pre_osdi` in the control section of each deck.
 
 The bench splits the converter at the ISQ pair of the core, so that a
 current source sets the filter level and a source 0.5 V below VDD (near the
@@ -205,8 +211,8 @@ operating point is repeated with every current 3% higher and then 3% lower.
 | Parameter | Source |
 |---|---|
 | vref_level | VREF at +1 nA |
-| iq, v_slope | input conductance at 1 kHz (AC) at +1 nA and +0.3 nA |
-| c_in, tau_trip | input susceptance at 1 kHz (AC) at both levels, c_in held at zero or above |
+| r_conv, c_in | input admittance at 1 kHz (AC) at +1 nA, less the source's |
+| t_copy | phase of the squarer current against V(IIN) - V(VREF) at 1 kHz (AC) at +1 nA, filter source without AC |
 | gain_neg, i_floor, gain_fb, err table | ISQ at -1, 0, 0.5, 1, 2, 4 and 10 nA with the filter at 1 nA, fitted until the DC model meets every point |
 | fb_decade | ISQ at 10 nA with the filter at 10 nA |
 | tau | filter gain at 10 Hz against 0.1 Hz (AC) |
@@ -221,15 +227,12 @@ figure compares the model with the transistors on the 1 nA-RMS 1 kHz sine
 of the accuracy command (mean over 20 to 30 ms), at the same code. The
 parameter file is left in the bench's run folder as parameters.txt.
 
-The model leaves out three things that were seen on the extracted core at
-ff_hot. The rectifier loop rings at about 25 kHz after a 1 nA reversal
-(failure note 14.3), which the first-order pair does not do. The same
-reversal swings IIN by 75 mV and peaks 41 us after the edge on the
-transistors, against 38 mV and 28 us on the model, so the model's dead band
-is about half the circuit's. The fit of the 1 kHz susceptance asks for a
-negative c_in (held at zero), because the circuit's admittance is not a
-plain proportional-integral one. These figures come from one run of the
-crossing on both (scratch runs, not part of the bench).
+The model lumps the lag of the rectifier's two diode nodes and of the
+squarer's input lines into one diode a polarity, fitted in small signal at
+1 nA. On the crest-factor-4 pulse train at tt it reads -55.8% where the
+transistors read -41.1%, and -18.6% against -9.4% at crest factor 2
+(schematic, design failure note 20), so it overstates the smearing of
+short pulses.
 
 ## 7 Repository
 
@@ -244,4 +247,4 @@ The repository is laid out as the following table shows.
 | oloid_rms/ | gm/ID sweeps, waveform measurements, production trim, accuracy, model, mismatch and headroom commands |
 | signoff/ | the locked limits (a copy), the configurations and the pending list |
 | tests/ | pytest; cases/ for inputs made here, faults/ for planted patches |
-| doc/ | design review table, design failure notes, the core picture (written by `python3 layout/core.py --png doc/core.png`) |
+| doc/ | datasheet, design review table, design failure notes, conveyor headroom, range crossings, long records, the core picture (written by `python3 layout/core.py --png doc/core.png`) |
