@@ -13,7 +13,7 @@ oloid-rms is an always-on true RMS-to-DC converter hard macro for SKY130
 (nfet_01v8, pfet_01v8 and cap_mim_m3_1). It takes a bipolar signal current of
 1 to 10 nA RMS and sources a DC output current equal to its RMS value. A
 6-bit code, set once in production, trims the gain. The macro draws about
-0.38 uW from the 1.8 V core rail, so the MCU can watch signal energy without
+0.43 uW from the 1.8 V core rail, so the MCU can watch signal energy without
 waking its ADC and CPU.
 
 The computation is implicit. A class-AB current-mode rectifier forms
@@ -36,9 +36,10 @@ trim mirror, which drives the pin.
                                       +------------------------------------ IFB ---------+
    IBIAS 5 nA --> [ BIAS SPLITTER + START-UP ] --> bias currents and cascode lines
 
-The core (rectifier, VREF buffer, squarer/divider, filter transistors,
-output and trim mirrors) is a drawn cell of 327.2 um by 656.7 um. The bias
-splitter and the averaging capacitor sit beside it.
+The core (rectifier, VREF buffer and their shared amplifier rails,
+squarer/divider, filter transistors, output and trim mirrors) is a drawn
+cell of 320.5 um by 610.9 um. The bias splitter, the 100 pF averaging
+capacitor and the 3 pF VREF capacitor sit beside it.
 
 .. image:: core.png
    :width: 40%
@@ -93,11 +94,11 @@ of the three sign-off corners (tt at 1.8 V and 27 C, ss_cold at 1.62 V and
 current source with 1 GOhm and 0.5 pF in parallel, returned to VREF, and the
 output is held at 0.6 V. Transistor figures come from the extracted core
 with the splitter and capacitor as schematics, from `signoff run
-signoff/oloid_rms.toml` in the clean-clone CI run of revision a20bb45 unless
+signoff/oloid_rms.toml` in the clean-clone CI run of revision 42d8e52 unless
 another run is named.
 Model figures come from the Verilog-A model with parameters taken from the
 extracted core at the same corner, from the same run. Rows after trim use the
-code that the production trim picks at 27 C and 1.8 V (31 at every corner),
+code that the production trim picks at 27 C and 1.8 V (32 at every corner),
 widened by the worst drift of ten trimmed mismatch samples.
 
 .. list-table::
@@ -112,133 +113,120 @@ widened by the worst drift of ten trimmed mismatch samples.
    * - RMS error, untrimmed (code 32)
      - 1 nA-RMS sine, 1 kHz, against the mean +-1 nA DC output
      - +-3%
-     - +2.47%
-     - ss_cold
+     - -2.51%
+     - ff_hot
      - extracted
    * - RMS error after trim
      - 1 nA-RMS sine, triangle, square, 1 kHz
      - +-3%
-     - +2.64%, +2.80%, +1.32%
-     - ss_cold, ss_cold, tt
-     - extracted
-   * - RMS error after trim
-     - 10 nA-RMS sine, triangle, square, 1 kHz
-     - +-3%
-     - +10.74%, +10.2%, +10.56% (missed)
+     - -2.20%, -2.54%, -1.50%
      - ff_hot
      - extracted
    * - RMS error after trim
      - 10 nA-RMS sine, triangle, square, 1 kHz
      - +-3%
-     - +3.05% (missed), +2.66%, +2.58%
-     - tt
+     - +2.19%, +2.71%, -1.39%
+     - ff_hot, ff_hot, ss_cold
      - extracted
    * - RMS error after trim, stretch
      - 300 pA-RMS sine, 1 kHz
      - +-5%
-     - -7.47% (missed)
+     - -8.45% (missed); -4.16% at tt
      - ff_hot
      - extracted
    * - Untrimmed gain error
      - 30 mismatch samples a corner, code 32, +-1 nA DC
      - +-15%
-     - -8.00 to +15.38% (2 of 90 samples above)
+     - -11.50 to +12.79%
      - ss_cold
      - extracted
    * - Output ripple, peak to peak
      - 1 nA-RMS sine, 1 kHz
      - 2.5%
-     - 0.38%
+     - 0.35%
      - ff_hot
      - extracted
    * - Squarer current shift under supply ripple
      - 1 nA DC, 50 mVpp 1 MHz square on VDD, 1 ns edges, 100 periods
      - +-2%
-     - -1.09%
+     - -1.51%
      - ss_cold
      - extracted
    * - Settling to 1%
      - input step from zero to 1 nA DC
      - 40 ms
-     - 24.0 ms
+     - 24.3 ms
      - ff_hot
      - extracted
    * - Start-up to 1%
      - 1 ms supply ramp from 0 V, 1 nA DC
      - 40 ms
-     - 26.2 ms
+     - 25.3 ms
      - ss_cold
      - extracted
    * - Supply power
      - 10 nA-RMS sine, 1 kHz
      - 0.5 uW
-     - 0.382 uW
+     - 0.430 uW
      - tt
      - extracted
    * - Phase margin, rectifier and VREF loops
      - DC inputs of +-1, +-3, +-10 and +-17.3 nA
      - 45 deg
-     - -0.98 deg (missed); 10.55 deg at tt, 8.18 deg at ss_cold
+     - 53.85 deg; 60.94 deg at tt, 63.30 deg at ss_cold
      - ff_hot
      - extracted
+   * - Input node, V(IIN) - V(VREF)
+     - +-1 nA and +-10 nA DC
+     -
+     - +5.6, -5.9 mV; +47.6, -31.7 mV
+     - tt
+     - schematic (``input_node`` bench)
    * - DC transfer error after trim
      - 0.1 to 30 nA DC, both polarities
      -
-     - +1.28% at 0.1 nA, within +-0.5% from 0.33 to 30 nA
+     - +4.59% at +0.1 nA, within +1% from 0.33 to 30 nA
      - tt
-     - extracted (`make curves`)
+     - extracted (``make curves``)
    * - Trim step
      - codes 0 to 63, +-1 nA
      -
      - 0.944% of the gain at code 32, monotonic, DNL within -0.03 to +0.01 LSB
      - tt
-     - extracted (`make curves`)
+     - extracted (``make curves``)
    * - Model RMS error after trim
      - 1 nA-RMS bipolar pulse train, 2 ms period, crest factor 1
      - +-3%
-     - +1.35%
+     - +1.81%
      - ff_hot
      - model
    * - Model RMS error after trim
-     - as above, crest factor 2
+     - as above, crest factor 2, 3, 4
      - +-3%
-     - +2.14%
-     - ff_hot
-     - model
-   * - Model RMS error after trim
-     - as above, crest factor 3
-     - +-3%
-     - -2.46%
-     - ss_cold
-     - model
-   * - Model RMS error after trim
-     - as above, crest factor 4
-     - +-3%
-     - -5.24% (missed); -3.62% at tt
-     - ss_cold
+     - -19.06%, -38.14%, -56.13% (missed)
+     - tt
      - model
    * - Model RMS error after trim, stretch
      - as above, crest factor 10
      - +-5%
-     - -25.95% (missed)
-     - ss_cold
+     - -85.65% (missed)
+     - tt
      - model
    * - Model against transistors
      - 1 nA-RMS sine, 1 kHz, same code
      - +-2%
-     - +1.74%
-     - ff_hot
+     - -1.49%
+     - tt
      - model
 
 4 Typical curves
 ================
 
 The curves are drawn by ``python3 -m oloid_rms.plots`` (``make plots``) from
-the run folders of ``make curves`` (revision 3b9e41d) and of the whole
-sign-off run of revision 2dc4418, whose circuit is the one of section 3.
-All three come from the extracted core at tt.
+the run folders of ``make curves`` and of the clean-clone CI run, both on
+revision 42d8e52. All three come from the extracted core at tt.
 
-The DC transfer after trim (code 31) is shown in the following figure. Each
+The DC transfer after trim (code 32) is shown in the following figure. Each
 point is an operating point started from the one below it.
 
 .. image:: transfer.png
@@ -271,8 +259,10 @@ command below prints the code on its last line.
 A record that cannot be read, is garbled, or lacks a code that the search
 needs stops the command with exit status 1 and a message that names the
 record line. The code holds across supply and temperature: ten trimmed
-mismatch samples drift from the nominal part by at most 0.29% at ss_cold and
-0.40% at ff_hot (accuracy command of the sign-off run).
+mismatch samples drift from the nominal part by at most 0.59% at ss_cold and
+0.88% at ff_hot (accuracy command of the sign-off run). Thirty trimmed
+samples read -0.97 to +0.37% at ss_cold and +0.01 to +2.41% at ff_hot by
+DC (long records document).
 
 6 Application notes
 ===================
@@ -281,11 +271,14 @@ mismatch samples drift from the nominal part by at most 0.29% at ss_cold and
 --------------------
 
 The specified source is a current source with 1 GOhm and 0.5 pF in
-parallel, returned to VREF. The rectifier holds IIN at the level of VREF
-(within 2 mV at DC), so the source's resistance takes a small share of the
-signal. A lower source resistance takes a larger share and lowers the
-gain, and a larger source capacitance slows the crossings. Return the
-source to VREF, never to VSS, because VREF sits near 0.4 V.
+parallel, returned to VREF. The rectifier holds IIN within about 6 mV of
+VREF at 1 nA and 48 mV at 10 nA, so the source's resistance takes about
+0.6% and 0.4% of the signal, which the trim removes at 1 nA. A lower source
+resistance takes a larger share and lowers the gain. Return the source to
+VREF, never to VSS, because VREF sits near 0.46 V. Pulses shorter than
+about 250 us at 1 nA RMS (crest factor 2 and above) read low, because the
+rectifier's matched diodes must charge from their rest current at each
+onset (section 7).
 
 6.2 Output load
 ---------------
@@ -306,7 +299,9 @@ The macro runs from 1.62 to 1.98 V and needs a 5 nA reference current into
 IBIAS from a source of at least 100 GOhm. A 50 mVpp supply ripple at 1 MHz
 from neighbouring standard cells moves the squarer current by about 1%.
 The start-up circuit holds the averaging capacitor until the bias is up,
-so the output settles within 40 ms of a 1 ms supply ramp.
+so the output settles within 40 ms of a 1 ms supply ramp. During the ramp
+the output spikes to about ten times its final value near 3 ms (section 4),
+so a reading must wait for the start-up time.
 
 7 Rows still open
 =================
@@ -320,22 +315,12 @@ figures.
    * - Row
      - Figure
      - Cause
-   * - 10 nA rows after trim
-     - +10.2 to +10.74% at ff_hot
-     - the rectifier loop oscillates at about 45 kHz at 10 nA on the
-       extraction (failure note 16)
-   * - Phase margin
-     - -0.98 deg at ff_hot
-     - wiring of 30 to 60 fF on every rectifier loop node (failure notes
-       14.3 and 14.4)
-   * - Untrimmed gain
-     - +15.38% at ss_cold sample 15, +15.16% at tt sample 15
-     - one draw of the 30 a corner lies just above the limit
-   * - Model, crest factor 4
-     - -5.24% at ss_cold, -3.62% at tt
-     - the rectifier's input-node law at the pulse edges, with the
-       squarer's compression at high ratios (failure note 18)
+   * - Model, crest factors 2, 3 and 4
+     - -19.06%, -38.14%, -56.13% at tt
+     - each short pulse is smeared while the abs path's matched diode nodes
+       charge from their rest current (design failure note 20); the
+       transistors read -9.4% and -41.1% at crest factors 2 and 4
 
-The project's own targets that are not met yet (reversal within 5 us,
-the source's share of the signal, the splitter's hold margin and the
-crossings of the ranges) are listed there as well.
+The project's own targets that are not met yet (the rectifier's reversal
+within 15 us, the loops' current, the gain spread of 4% sigma and the
+table of each block's share of it) are listed there as well.

@@ -343,9 +343,9 @@ was done and the run that now covers it are listed in the following table.
      - blocks gain_untrimmed
      - The rebuilt conveyors; the waveform error broken down by block
        (``make breakdown``).
-     - gain row, 90 samples on the extraction: -9.54 to +13.04%, mean
-       +1.29 to +2.13%, sigma 5.2 to 5.7% (whole sign-off
-       run). Breakdown at ss_cold: sine against DC -0.30%,
+     - gain row, 90 samples on the extraction: -11.50 to +12.79%, mean
+       -0.86 to +0.27%, sigma 4.64 to 5.11% over the corners (whole
+       sign-off run). Breakdown at ss_cold: sine against DC -0.30%,
        rectifier -1.09%, squarer -0.19%, filter +0.99% (``signoff sim
        benches/review.toml breakdown --corner ss_cold``, schematic).
    * - R29
@@ -424,6 +424,5 @@ was done and the run that now covers it are listed in the following table.
        V(VREF) reached +-150 mV at 10 nA.
      - costs every 10 nA row at tt
      - As R26 and R32.
-     - 10 nA rows at tt on the extraction: +0.78% (sine), +1.02%
-       (triangle), -0.38% (square) after trim (whole sign-off
-       run).
+     - 10 nA rows at tt on the extraction: +0.74% (sine), +0.98%
+       (triangle), -0.48% (square) after trim (whole sign-off run).

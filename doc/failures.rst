@@ -1541,12 +1541,13 @@ that crossing, and the figure is kept in the range crossings document.
 22 Waveform operating point on the extraction at ss_cold
 ========================================================
 
-On the redrawn core the 10 nA sine of the accuracy command found no
-operating point at ss_cold with KLU (dynamic gmin, true gmin and source
-stepping all failed from the +1 nA start), while the same deck cut to its
-operating point converges with the default solver. A waveform whose run
-fails is now run once more without KLU. The command's other runs are
-unchanged.
+On the first drawing of the rebuilt conveyors the 10 nA sine of the
+accuracy command found no operating point at ss_cold with KLU (dynamic
+gmin, true gmin and source stepping all failed from the +1 nA start),
+while the same deck cut to its operating point converges with the default
+solver. A waveform whose run fails is now run once more without KLU. In
+the clean-clone CI run of revision 42d8e52 the 10 nA triangle and square
+at ss_cold took that second run. The command's other runs are unchanged.
 
 23 Phase margin on the extraction
 =================================
@@ -1604,10 +1605,15 @@ part only, so it is met, and the margin on mismatch stays recorded here.
 ==================================
 
 With the rebuilt conveyors the untrimmed gain row is met on the
-extraction: 90 samples from -9.54% to +13.04%, with a mean of +1.37%,
-+1.29% and +2.13% and a sigma of 5.48%, 5.67% and 5.20% at tt, ss_cold and
-ff_hot (whole sign-off run on the first drawing of the rebuilt conveyors).
-The sigma of 4% and the mean within 1% aimed at are not reached.
+extraction. On the first drawing the 90 samples read -9.54% to +13.04%,
+with a mean of +1.37%, +1.29% and +2.13% and a sigma of 5.48%, 5.67% and
+5.20% at tt, ss_cold and ff_hot (whole sign-off run on that drawing). On
+the drawing of revision 42d8e52 they read -11.50% to +12.79%, with a mean
+of -0.67%, -0.86% and +0.27% and a sigma of 4.92%, 5.11% and 4.64%
+(clean-clone CI run). The extractor numbers the devices afresh with each
+drawing, so the fixed seeds draw different devices, and the mean moves by
+about 2% between the two. The mean is now within the 1% aimed at, and the
+sigma of 4% is not reached.
 
 The share table of ``make mismatch`` could not be made at ss_cold. Its
 first form solved every 1 mV step from scratch and stopped on an operating

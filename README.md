@@ -26,70 +26,70 @@ current to subtract.
 
 ## 1 Results
 
-The core (rectifier, VREF buffer, squarer/divider, filter transistors,
-output and trim mirrors) is drawn by layout/core.py. It measures 327.2 um by
-656.7 um (213,860 um2 by the sign-off's count) and passes Magic DRC, the
-kit's KLayout deck and netgen LVS in `signoff run signoff/core.toml`
-(SIGNOFF PASS), with its own DC gain row on the extraction. The planted
-layout fault (a via loop that skips the first row) is caught by LVS. Nets
-that stay inside the core rise on met3 beside their pins, which keeps 30 to
-60 fF on the loop nodes (design failure note 14).
+The core (rectifier, VREF buffer with their shared amplifier rails,
+squarer/divider, filter transistors, output and trim mirrors) is drawn by
+layout/core.py. It measures 320.5 um by 610.9 um (194,810 um2 by the
+sign-off's count) and passes Magic DRC, the kit's KLayout deck and netgen
+LVS in `signoff run signoff/core.toml` (SIGNOFF PASS), with its own DC gain
+row on the extraction. The planted layout fault (a via loop that skips the
+first row) is caught by LVS. Each conveyor's loop devices form one band
+around a shared channel, which keeps 4 to 11 fF of wiring on the sink
+path's nodes and on the amplifier output (design failure note 23).
 
 ![core layout](doc/core.png)
 
 Every row of the specification simulates the extracted core with the
-splitter and capacitor from their schematics. The following table gives
-the worst figure of each row over the three corners (tt at 1.8 V and 27 C,
-ss_cold at 1.62 V and 0 C, ff_hot at 1.98 V and 70 C) from the clean-clone
-`.ci/run` of revision a20bb45 (`signoff run signoff/oloid_rms.toml`), for
-the transistor rows on the extracted core and for the model rows on the
-model fitted to it.
-Rows after trim use the code that the production trim picks at 27 C and
-1.8 V (31 at every corner), widened by the worst drift of ten trimmed
-mismatch samples (0.29% at ss_cold, 0.40% at ff_hot). The datasheet
-(doc/datasheet.rst) gives the same figures with the typical curves.
+splitter and the two capacitors from their schematics. The following table
+gives the worst figure of each row over the three corners (tt at 1.8 V and
+27 C, ss_cold at 1.62 V and 0 C, ff_hot at 1.98 V and 70 C) from the
+clean-clone `.ci/run` of revision 42d8e52 (`signoff run
+signoff/oloid_rms.toml`), for the transistor rows on the extracted core and
+for the model rows on the model fitted to it. Rows after trim use the code
+that the production trim picks at 27 C and 1.8 V (32 at every corner),
+widened by the worst drift of ten trimmed mismatch samples (0.59% at
+ss_cold, 0.88% at ff_hot). The datasheet (doc/datasheet.rst) gives the same
+figures with the typical curves.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Function, 1 nA-RMS sine against the +-1 nA DC output | +-3% | +2.47% | ss_cold | met, extracted |
-| RMS error after trim, 1 nA sine | +-3% | +2.64% | ss_cold | met, extracted |
-| RMS error after trim, 10 nA sine | +-3% | +10.74% | ff_hot | missed, extracted (+3.05% at tt) |
-| RMS error after trim, 1 nA triangle | +-3% | +2.80% | ss_cold | met, extracted |
-| RMS error after trim, 10 nA triangle | +-3% | +10.2% | ff_hot | missed, extracted (+2.66% at tt) |
-| RMS error after trim, 1 nA square | +-3% | +1.32% | tt | met, extracted |
-| RMS error after trim, 10 nA square | +-3% | +10.56% | ff_hot | missed, extracted (+2.58% at tt) |
-| Untrimmed gain, 30 mismatch samples a corner | +-15% | -8.00 to +15.38% | ss_cold | missed by 2 of 90 samples, extracted |
-| Output ripple, 1 nA sine | < 2.5% | 0.38% | ff_hot | met, extracted |
-| Squarer current shift under supply ripple | +-2% | -1.09% | ss_cold | met, extracted |
-| Settling from zero to 1 nA | < 40 ms | 24.0 ms | ff_hot | met, extracted |
-| Start-up from a 1 ms supply ramp | < 40 ms | 26.2 ms | ss_cold | met, extracted |
-| Supply power, 10 nA sine | < 0.5 uW | 0.382 uW | tt | met, extracted |
-| Phase margin of both loops, +-1 to +-17.3 nA | > 45 deg | -0.98 deg | ff_hot | missed, extracted (10.55 deg at tt, 8.18 deg at ss_cold) |
-| Model, 1 nA-RMS pulse trains, crest factor 1, 2, 3 | +-3% | +1.35, +2.14, -2.46% | ff_hot, ff_hot, ss_cold | met, model |
-| Model, crest factor 4 | +-3% | -5.24% | ss_cold | missed, model (-3.62% at tt) |
-| Model against transistors, 1 nA sine | +-2% | +1.74% | ff_hot | met, model against extracted |
-| Stretch: 300 pA sine after trim | +-5% | -7.47% | ff_hot | missed, extracted |
-| Stretch: crest factor 10, model | +-5% | -25.95% | ss_cold | missed, model |
+| Function, 1 nA-RMS sine against the +-1 nA DC output | +-3% | -2.51% | ff_hot | met, extracted |
+| RMS error after trim, 1 nA sine | +-3% | -2.20% | ff_hot | met, extracted |
+| RMS error after trim, 10 nA sine | +-3% | +2.19% | ff_hot | met, extracted |
+| RMS error after trim, 1 nA triangle | +-3% | -2.54% | ff_hot | met, extracted |
+| RMS error after trim, 10 nA triangle | +-3% | +2.71% | ff_hot | met, extracted |
+| RMS error after trim, 1 nA square | +-3% | -1.50% | ff_hot | met, extracted |
+| RMS error after trim, 10 nA square | +-3% | -1.39% | ss_cold | met, extracted |
+| Untrimmed gain, 30 mismatch samples a corner | +-15% | -11.50 to +12.79% | ss_cold | met, extracted |
+| Output ripple, 1 nA sine | < 2.5% | 0.35% | ff_hot | met, extracted |
+| Squarer current shift under supply ripple | +-2% | -1.51% | ss_cold | met, extracted |
+| Settling from zero to 1 nA | < 40 ms | 24.3 ms | ff_hot | met, extracted |
+| Start-up from a 1 ms supply ramp | < 40 ms | 25.3 ms | ss_cold | met, extracted |
+| Supply power, 10 nA sine | < 0.5 uW | 0.430 uW | tt | met, extracted |
+| Phase margin of both loops, +-1 to +-17.3 nA | > 45 deg | 53.85 deg | ff_hot | met, extracted (60.94 deg at tt, 63.30 deg at ss_cold) |
+| Model, 1 nA-RMS pulse trains, crest factor 1 | +-3% | +1.81% | ff_hot | met, model |
+| Model, crest factor 2, 3, 4 | +-3% | -19.06, -38.14, -56.13% | tt | missed, model |
+| Model against transistors, 1 nA sine | +-2% | -1.49% | tt | met, model against extracted |
+| Stretch: 300 pA sine after trim | +-5% | -8.45% | ff_hot | missed, extracted |
+| Stretch: crest factor 10, model | +-5% | -85.65% | tt | missed, model |
 
-Every operating point of the accuracy, gain, stability and model benches
-starts from the nominal part's node voltages (``.nodeset``), solved once
-from scratch, or from the neighbouring level, because gmin stepping from
-the zero start fails on some mismatch draws and levels at gmin 1e-15
-(failure notes 12.3 and 18). With that, every row has a figure at every
-corner. Two problems of the extraction remain. The wiring on the rectifier's
-loop nodes leaves a phase margin of -0.98 deg at ff_hot (failure note
-14.3), and at 10 nA the loop oscillates at about 45 kHz there, which puts
-the 10 nA rows about 10% high while the DC transfer is right to 0.5% (failure
-note 16). Three attempts on the margin reached 20.3 deg at best and are not
-merged (failure note 14.4). The crest-factor 4 row of the model misses for
-the rectifier's slow crossings (failure note 18). The planted circuit faults
-are caught: cavg_mult (one 5 pF unit for the capacitor) by the ripple row,
-bypassed_signal_line (a 3 pF capacitor on a squarer input line) by the
-function row, and squarer_pair_width (the squarer's C-D pair at half the
-A-B width) by the model's crest-factor 3 row. Every unmet row stands in
-signoff/pending with its figure. The clean-clone `.ci/run` of revision
-a20bb45 took 1640 s (27.3 minutes) on this machine's 8 cores, against 1852 s
-for revision 0d92f6b before the cuts of failure note 17.
+The rectifier and the VREF buffer are two-node current conveyors: a
+subthreshold inverter with both gates on the conveyor node drives an nfet
+follower into the matched pfet diode, and, through a common-gate device
+and a mirrored nfet line, an nfet sink on the matched nfet diode. A
+diode-connected replica of the follower from the inverter output to VREF
+makes the loop gain fall with the output current, so each loop has only
+two high-impedance nodes (design failure note 19). Every transistor row is
+met. The crest-factor rows of the model miss because each short pulse must
+first charge the abs path's matched diode nodes from their rest current,
+which smears it, and the transistors show the same loss (-41.1% at crest
+factor 4 at tt, design failure note 20). The planted circuit faults
+cavg_mult (one 5 pF unit for the capacitor) and bypassed_signal_line (a
+3 pF capacitor on a squarer input line) are caught by the ripple and
+function rows. The model fault squarer_pair_width was caught by the
+crest-factor 3 row, which now misses without it, so it stands open. Every
+unmet row stands in signoff/pending with its figure. The clean-clone
+`.ci/run` of revision 42d8e52 took 954 s (15.9 minutes) on this machine's
+8 cores.
 
 ## 2 Use
 
@@ -184,7 +184,7 @@ as the following equations.
 |---|---|
 | Input node | C_in dV/dt on V = V(IIN) - V(VREF), VREF held at vref_level |
 | Conveyor | I_c = V / r_conv, drawn from IIN |
-| Matched diodes | C_d dV_p/dt = (S + I_c) / 2 - I_p and C_d dV_n/dt = (S - I_c) / 2 - I_n, with I_p,n = 1 nA exp(V_p,n / UT), S = sqrt(I_c^2 + i_floor^2) and C_d = t_copy x 1 nA / UT |
+| Matched diodes | C_p dV_p/dt = (S + I_c) / 2 - I_p and C_n dV_n/dt = (S - I_c) / 2 - I_n, with I_p,n = 1 nA exp(V_p,n / UT), S = sqrt(I_c^2 + i_floor^2) and C_p,n = t_copy_pos,neg x 1 nA / UT |
 | Matched copies | I_abs = I_p + gain_neg I_n |
 | Squarer/divider | I_sq = (1 + err(I_abs / I_f)) I_abs^2 / (gain_fb (1 + fb_decade log10(I_f / 1 nA)) I_f) |
 | Log-domain low-pass | tau dI_f/dt = I_sq - I_f, with I_f = i_zero exp(V_cap / n UT) |
@@ -192,7 +192,9 @@ as the following equations.
 
 The conveyor holds IIN within r_conv I_c of VREF, which sets the source's
 share of the signal. Each polarity's matched diode is a node whose
-capacitance gives the time constant t_copy at 1 nA. At a pulse onset the
+capacitance gives its time constant (t_copy_pos, t_copy_neg) at 1 nA. The
+positive half passes two diode nodes (the sink's and the abs diode), the
+negative half one, so the two are fitted apart. At a pulse onset the
 node must first charge from its rest current, and after the pulse it gives
 its charge back as a tail, which is what smears short pulses on the
 transistors (design failure note 20). The squarer error err is
@@ -212,7 +214,7 @@ operating point is repeated with every current 3% higher and then 3% lower.
 |---|---|
 | vref_level | VREF at +1 nA |
 | r_conv, c_in | input admittance at 1 kHz (AC) at +1 nA, less the source's |
-| t_copy | phase of the squarer current against V(IIN) - V(VREF) at 1 kHz (AC) at +1 nA, filter source without AC |
+| t_copy_pos, t_copy_neg | phase of the squarer current against V(IIN) - V(VREF) at 1 kHz (AC) at +1 nA and at -1 nA, filter source without AC |
 | gain_neg, i_floor, gain_fb, err table | ISQ at -1, 0, 0.5, 1, 2, 4 and 10 nA with the filter at 1 nA, fitted until the DC model meets every point |
 | fb_decade | ISQ at 10 nA with the filter at 10 nA |
 | tau | filter gain at 10 Hz against 0.1 Hz (AC) |
@@ -227,12 +229,12 @@ figure compares the model with the transistors on the 1 nA-RMS 1 kHz sine
 of the accuracy command (mean over 20 to 30 ms), at the same code. The
 parameter file is left in the bench's run folder as parameters.txt.
 
-The model lumps the lag of the rectifier's two diode nodes and of the
+The model lumps the lag of the rectifier's diode nodes and of the
 squarer's input lines into one diode a polarity, fitted in small signal at
-1 nA. On the crest-factor-4 pulse train at tt it reads -55.8% where the
-transistors read -41.1%, and -18.6% against -9.4% at crest factor 2
-(schematic, design failure note 20), so it overstates the smearing of
-short pulses.
+1 nA. On the crest-factor-4 pulse train at tt the fit with a single lag for
+both polarities read -55.8% on the schematic where the transistors read
+-41.1%, and -18.6% against -9.4% at crest factor 2 (design failure note
+20), so the model overstates the smearing of short pulses.
 
 ## 7 Repository
 
