@@ -88,8 +88,9 @@ with the hold released after its start-up kick.
        settling
      - 0.17%, 0.17%, 0.17%, 0.21%; released at 1676, 1269, 1420, 1621 us,
        917, 654, 657, 518 us after the outputs settle within 1%
-     - works; the release is measured at half the supply (design failure
-       note 21)
+     - works after the hold was mended (design failure note 21); the
+       release is measured at half the supply, and the crossings
+       configuration keeps it as the row crossing_hold_margin (at least 0)
    * - ``trim``: g32 at 1 and 10 nA, DNL at the MSB, off-branch leakage
      - 1.0051 and 1.0048, 0.017 LSB, 4e-8%; 1.0129 and 1.0061, 0.062 LSB,
        3.3e-4%; as ss; 1.0101 and 1.0063, 0.19 LSB, 3.4e-4%
