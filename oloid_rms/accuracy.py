@@ -184,6 +184,16 @@ def reference_starts(header, netlist, folder, corner=None):
     return measure_codes([trim.NOMINAL_CODE], header, netlist, folder, corner=corner, dump=True)
 
 
+def nominal_starts(pool, trim_header, netlist, trim_folder, corner_folder, corner):
+    """The nominal part solved from scratch at the trim conditions and at the
+    corner, side by side on pool. Returns its outputs at the trim conditions
+    and the nodesets of both places ("trim" and "corner")."""
+    trim_job = pool.submit(reference_starts, trim_header, netlist, trim_folder)
+    corner_job = pool.submit(reference_starts, trim_header, netlist, corner_folder, corner)
+    nominal, trim_starts = trim_job.result()
+    return nominal, {"trim": trim_starts, "corner": corner_job.result()[1]}
+
+
 def production_trim(header, netlist, folder, starts, nominal=None):
     """Neighbour search at the trim conditions of an already moved header.
     nominal holds the outputs at the nominal code when they are measured.
@@ -309,10 +319,8 @@ def main():
             # the starts of every later operating point. From there Newton
             # converges in a few iterations, also for the mismatch samples
             # on which gmin stepping fails.
-            references = {"trim": pool.submit(reference_starts, trim_header, netlist, folder / "trim" / "trim_nominal"),
-                          "corner": pool.submit(reference_starts, trim_header, netlist, folder / "reference", corner)}
-            nominal, trim_starts = references["trim"].result()
-            starts = {"trim": trim_starts, "corner": references["corner"].result()[1]}
+            nominal, starts = nominal_starts(pool, trim_header, netlist, folder / "trim" / "trim_nominal",
+                                             folder / "reference", corner)
 
             # the transients are the longest runs, so they queue first
             code, gain_trim, gain_corner = trimmed_gains(trim_header, netlist, folder / "trim", corner,

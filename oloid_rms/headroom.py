@@ -31,17 +31,22 @@ LINE = re.compile(r"^margin (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)$")
 ROW = re.compile(r"^branch (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)$")
 
 
-def margins(header, netlist, folder):
-    devices = probes(netlist + "\n" + top_text())
+def probe_log(header, netlist, folder, devices, name, tag, quantities):
+    """One operating point at each input, printing a line "tag case cell
+    device value ..." with the magnitude of each quantity of every device."""
     control = []
     for case, current in INPUTS.items():
         control += [f"alter idc dc={current}", "op"]
-        for k, (cell, device, name) in enumerate(devices):
-            control += [f"let vds_{k} = abs(@{name}[vds])", f"let sat_{k} = abs(@{name}[vdsat])",
-                        f"let id_{k} = abs(@{name}[id])",
-                        f"echo \"margin {case} {cell} {device} $&vds_{k} $&sat_{k} $&id_{k}\""]
-    log = run_deck(deck("headroom", header, netlist, testbench(NOMINAL_CODE), "\n".join(control)),
-                   folder, "headroom")
+        for k, (cell, device, path) in enumerate(devices):
+            control += [f"let {quantity}_{k} = abs(@{path}[{quantity}])" for quantity in quantities]
+            values = " ".join(f"$&{quantity}_{k}" for quantity in quantities)
+            control.append(f"echo \"{tag} {case} {cell} {device} {values}\"")
+    return run_deck(deck(name, header, netlist, testbench(NOMINAL_CODE), "\n".join(control)), folder, name)
+
+
+def margins(header, netlist, folder):
+    devices = probes(netlist + "\n" + top_text())
+    log = probe_log(header, netlist, folder, devices, "headroom", "margin", ("vds", "vdsat", "id"))
     return least_margins(log, len(devices) * len(INPUTS))
 
 
@@ -50,15 +55,8 @@ def branches(header, netlist, folder, blocks=CONVEYORS):
     devices = [d for d in probes(netlist + "\n" + top_text()) if d[0] in blocks]
     if not devices:
         raise SimulationError(f"no transistors of {', '.join(blocks)}")
-    control = []
-    for case, current in INPUTS.items():
-        control += [f"alter idc dc={current}", "op"]
-        for k, (cell, device, name) in enumerate(devices):
-            control += [f"let vgs_{k} = abs(@{name}[vgs])", f"let vds_{k} = abs(@{name}[vds])",
-                        f"let sat_{k} = abs(@{name}[vdsat])", f"let id_{k} = abs(@{name}[id])",
-                        f"echo \"branch {case} {cell} {device} $&vgs_{k} $&vds_{k} $&sat_{k} $&id_{k}\""]
-    log = run_deck(deck("branches", header, netlist, testbench(NOMINAL_CODE), "\n".join(control)),
-                   folder, "branches")
+    log = probe_log(header, netlist, folder, devices, "branches", "branch",
+                    ("vgs", "vds", "vdsat", "id"))
     return branch_rows(log, len(devices) * len(INPUTS))
 
 

@@ -612,12 +612,8 @@ def main():
 
             # the nominal part from scratch at the trim conditions and at the corner
             trim_header = accuracy.header_text(header_path, accuracy.TRIM_TEMP, accuracy.TRIM_VDD)
-            references = {"trim": pool.submit(accuracy.reference_starts, trim_header, netlist,
-                                              folder / "trim" / "trim_nominal"),
-                          "corner": pool.submit(accuracy.reference_starts, trim_header, netlist,
-                                                folder / "reference", (temp, vdd))}
-            nominal, trim_starts = references["trim"].result()
-            starts = {"trim": trim_starts, "corner": references["corner"].result()[1]}
+            nominal, starts = accuracy.nominal_starts(pool, trim_header, netlist, folder / "trim" / "trim_nominal",
+                                                      folder / "reference", (temp, vdd))
 
             # transistors: trim and sine beside the block points
             reference = pool.submit(trim_and_sine, header_path, netlist, folder, starts, nominal)

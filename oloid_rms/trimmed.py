@@ -7,8 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import trim
-from .accuracy import (TRIM_TEMP, TRIM_VDD, header_text, mismatch_header, reference_starts,
-                       trimmed_gains)
+from .accuracy import TRIM_TEMP, TRIM_VDD, header_text, mismatch_header, nominal_starts, trimmed_gains
 from .spice import CommandSetting, SimulationError
 
 SEEDS = range(1, 31)
@@ -47,10 +46,8 @@ def main():
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         try:
             trim_header = header_text(header_path, TRIM_TEMP, TRIM_VDD)
-            references = {"trim": pool.submit(reference_starts, trim_header, netlist, folder / "trim_nominal"),
-                          "corner": pool.submit(reference_starts, trim_header, netlist, folder / "reference",
-                                                corner)}
-            starts = {place: job.result()[1] for place, job in references.items()}
+            _, starts = nominal_starts(pool, trim_header, netlist, folder / "trim_nominal",
+                                       folder / "reference", corner)
             jobs = {seed: pool.submit(sample_error, trim_header, netlist, folder, corner, seed, starts)
                     for seed in SEEDS}
             results = {seed: job.result() for seed, job in jobs.items()}

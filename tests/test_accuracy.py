@@ -186,3 +186,34 @@ def test_waveform_failing_with_both_solvers_fails(monkeypatch, tmp_path):
     fake_runs(monkeypatch, None, None)
     with pytest.raises(SimulationError):
         accuracy.waveform_error("sine_1n", 32, "", "", tmp_path)
+
+
+# ---------------------------------------------------------------------------
+# Nominal starts at both places
+# ---------------------------------------------------------------------------
+class InlinePool:
+    class Done:
+        def __init__(self, value):
+            self.value = value
+
+        def result(self):
+            return self.value
+
+    def submit(self, function, *args):
+        return self.Done(function(*args))
+
+
+def test_nominal_starts_keep_trim_and_corner_apart(monkeypatch, tmp_path):
+    calls = []
+
+    def fake_reference(header, netlist, folder, corner=None):
+        calls.append((folder.name, corner))
+        return (f"outputs at {folder.name}", {"+1": f"{folder.name} +", "-1": f"{folder.name} -"})
+
+    monkeypatch.setattr(accuracy, "reference_starts", fake_reference)
+    nominal, starts = accuracy.nominal_starts(InlinePool(), "h", "n", tmp_path / "trim_nominal",
+                                              tmp_path / "reference", (0.0, 1.62))
+    assert nominal == "outputs at trim_nominal"
+    assert starts == {"trim": {"+1": "trim_nominal +", "-1": "trim_nominal -"},
+                      "corner": {"+1": "reference +", "-1": "reference -"}}
+    assert calls == [("trim_nominal", None), ("reference", (0.0, 1.62))]

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 import pytest
 
+from oloid_rms import headroom
 from oloid_rms.headroom import branch_rows, least_margins, probes
 from oloid_rms.spice import SimulationError
 
@@ -68,3 +69,16 @@ def test_missing_or_garbled_branches_fail():
         branch_rows(BRANCHES, 4)
     with pytest.raises(SimulationError):
         branch_rows(BRANCHES.replace("0.61", "x"), 5)
+
+
+def test_probe_log_prints_each_quantity_in_order(monkeypatch, tmp_path):
+    decks = []
+    monkeypatch.setattr(headroom, "run_deck", lambda text, folder, name: decks.append((text, name)) or "log")
+    monkeypatch.setattr(headroom, "top_text", lambda: "")
+    devices = [("rectifier", "xq", "m.xdut.xcore.xrect.xq.msky130_fd_pr__nfet_01v8")]
+    assert headroom.probe_log("h", "n", tmp_path, devices, "branches", "branch", ("vgs", "vds")) == "log"
+    text, name = decks[0]
+    assert name == "branches"
+    assert text.count("op\n") == len(headroom.INPUTS)
+    assert "let vgs_0 = abs(@m.xdut.xcore.xrect.xq.msky130_fd_pr__nfet_01v8[vgs])" in text
+    assert 'echo "branch p1 rectifier xq $&vgs_0 $&vds_0"' in text
