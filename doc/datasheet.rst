@@ -94,7 +94,7 @@ of the three sign-off corners (tt at 1.8 V and 27 C, ss_cold at 1.62 V and
 current source with 1 GOhm and 0.5 pF in parallel, returned to VREF, and the
 output is held at 0.6 V. Transistor figures come from the extracted core
 with the splitter and capacitor as schematics, from `signoff run
-signoff/oloid_rms.toml` in the clean-clone CI run of revision 42d8e52 unless
+signoff/oloid_rms.toml` in the clean-clone CI run of revision 949dccb unless
 another run is named.
 Model figures come from the Verilog-A model with parameters taken from the
 extracted core at the same corner, from the same run. Rows after trim use the
@@ -155,13 +155,13 @@ widened by the worst drift of ten trimmed mismatch samples.
    * - Settling to 1%
      - input step from zero to 1 nA DC
      - 40 ms
-     - 24.3 ms
+     - 24.2 ms
      - ff_hot
      - extracted
    * - Start-up to 1%
      - 1 ms supply ramp from 0 V, 1 nA DC
      - 40 ms
-     - 25.3 ms
+     - 25.5 ms
      - ss_cold
      - extracted
    * - Supply power
