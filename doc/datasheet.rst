@@ -88,9 +88,10 @@ The top subcircuit ``oloid_rms`` has the following ports, in this order.
 3 Electrical characteristics
 ============================
 
-The figures below hold over 1.62 to 1.98 V and 0 to 70 C. Each is the worst
-of the three sign-off corners (tt at 1.8 V and 27 C, ss_cold at 1.62 V and
-0 C, ff_hot at 1.98 V and 70 C) unless a corner is named. The source is a
+Each figure below is the worst of the three sign-off corners (tt at 1.8 V
+and 27 C, ss_cold at 1.62 V and 0 C, ff_hot at 1.98 V and 70 C) unless a
+corner is named. Other crossings of supply and temperature within 1.62 to
+1.98 V and 0 to 70 C can read worse. The source is a
 current source with 1 GOhm and 0.5 pF in parallel, returned to VREF, and the
 output is held at 0.6 V. Transistor figures come from the extracted core
 with the splitter and capacitor as schematics, from `signoff run
@@ -153,7 +154,8 @@ widened by the worst drift of ten trimmed mismatch samples.
      - ss_cold
      - extracted
    * - Settling to 1%
-     - input step from zero to 1 nA DC
+     - input stepped to 1 nA DC after 50 ms at zero that follow 1 nA (at
+       ff_hot, from an input held at zero for longer, settling takes longer)
      - 40 ms
      - 24.2 ms
      - ff_hot
@@ -231,8 +233,9 @@ point is an operating point started from the one below it.
 
 .. image:: transfer.png
 
-The output after an input step from zero to 1 nA, and after a 1 ms supply
-ramp with 1 nA applied, is shown in the following figure.
+The output after the input steps to 1 nA from 50 ms at zero that follow
+1 nA, and after a 1 ms supply ramp with 1 nA applied, is shown in the
+following figure.
 
 .. image:: responses.png
 
@@ -288,16 +291,21 @@ Every figure of this datasheet is taken with the pin held at 0.6 V by a
 voltage source. A resistive load must keep the pin within that window
 over the whole output range (100 MOhm gives 0.1 to 1 V from 1 to 10 nA, so
 its low end falls below 0.2 V), so a current-input stage or a load held at a
-fixed voltage serves the full range better. The output follows the input with
-the filter's time constant (about 12 ms), so a reading taken 40 ms after a
-level change is settled to 1%.
+fixed voltage serves the full range better. The loop obeys
+tau d(IOUT^2)/dt = 2 (Iin^2 - IOUT^2) with the filter's time constant tau
+(about 12 ms). A reading taken 40 ms after the input rises is settled to
+1%. A fall settles more slowly. The excess of the squared output over the
+squared input decays with tau/2, but after a tenfold fall it starts at 99
+times the squared input, and a fall from 10 nA to 1 nA is not settled to 1%
+within 40 ms.
 
 6.3 Supply and bias
 -------------------
 
 The macro runs from 1.62 to 1.98 V and needs a 5 nA reference current into
 IBIAS from a source of at least 100 GOhm. A 50 mVpp supply ripple at 1 MHz
-from neighbouring standard cells moves the squarer current by about 1%.
+from neighbouring standard cells moves the squarer current by up to 1.51%
+over the sign-off corners (at ss_cold, section 3).
 The start-up circuit holds the averaging capacitor until the bias is up,
 so the output settles within 40 ms of a 1 ms supply ramp. During the ramp
 the output spikes to about ten times its final value near 3 ms (section 4),

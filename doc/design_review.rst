@@ -426,3 +426,9 @@ was done and the run that now covers it are listed in the following table.
      - As R26 and R32.
      - 10 nA rows at tt on the extraction: +0.74% (sine), +0.98%
        (triangle), -0.48% (square) after trim (whole sign-off run).
+   * - R38
+     - A tenfold fall, or a rise at ff_hot after a longer quiet input,
+       settles slower than the settling row.
+     - datasheet misstated
+     - Conditions narrowed and the fall explained.
+     - Settling row covers only the rise after 50 ms at zero.

@@ -908,8 +908,9 @@ input, which does not converge on the schematic at ss_cold (dynamic and
 true gmin stepping and source stepping fail at gmin 1e-15). The deck now
 starts at 1 nA, drops the input to zero for 50 ms (4.5 filter time
 constants, so the output falls to about 1% and the filter's squared state
-to 1e-4 of its final value) and steps to 1 nA at 50 ms. The zero-input
-state is then the one the circuit reaches by itself. Settling reads 23.4 ms
+to 1e-4 of its final value) and steps to 1 nA at 50 ms. The state
+before the step is then one the circuit reaches by itself, though not yet
+that of a long quiet input. Settling reads 23.4 ms
 at tt, 24.7 ms at ss_cold and 20.2 ms at ff_hot (``signoff sim
 signoff/oloid_rms.toml settle --corner tt``, ``ss_cold`` and ``ff_hot``,
 schematic), against 18.3 ms at tt from the zero-input operating point. At
@@ -917,8 +918,7 @@ schematic), against 18.3 ms at tt from the zero-input operating point. At
 (ff_hot) of its final value. From there the rise takes about two filter
 time constants, as the filter's squared state predicts, while from the
 zero-input operating point at tt the squarer's large first currents (IFB
-near 1.6 pA) made the rise faster, so the new figure is the more
-conservative one.
+near 1.6 pA) made the rise faster on that schematic.
 
 14.3 Phase margin on the extraction
 -----------------------------------

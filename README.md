@@ -62,7 +62,7 @@ figures with the typical curves.
 | Untrimmed gain, 30 mismatch samples a corner | +-15% | -11.50 to +12.79% | ss_cold | met, extracted |
 | Output ripple, 1 nA sine | < 2.5% | 0.35% | ff_hot | met, extracted |
 | Squarer current shift under supply ripple | +-2% | -1.51% | ss_cold | met, extracted |
-| Settling from zero to 1 nA | < 40 ms | 24.2 ms | ff_hot | met, extracted |
+| Settling, input stepped to 1 nA after 50 ms at zero that follow 1 nA (longer at ff_hot from a longer time at zero) | < 40 ms | 24.2 ms | ff_hot | met, extracted |
 | Start-up from a 1 ms supply ramp | < 40 ms | 25.5 ms | ss_cold | met, extracted |
 | Supply power, 10 nA sine | < 0.5 uW | 0.430 uW | tt | met, extracted |
 | Phase margin of both loops, +-1 to +-17.3 nA | > 45 deg | 53.85 deg | ff_hot | met, extracted (60.94 deg at tt, 63.30 deg at ss_cold) |
