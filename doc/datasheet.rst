@@ -233,9 +233,8 @@ point is an operating point started from the one below it.
 
 .. image:: transfer.png
 
-The output after the input steps to 1 nA from 50 ms at zero that follow
-1 nA, and after a 1 ms supply ramp with 1 nA applied, is shown in the
-following figure.
+The output after the input step of the settling row (section 3), and after
+a 1 ms supply ramp with 1 nA applied, is shown in the following figure.
 
 .. image:: responses.png
 
