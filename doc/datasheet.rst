@@ -95,7 +95,7 @@ corner is named. Other crossings of supply and temperature within 1.62 to
 current source with 1 GOhm and 0.5 pF in parallel, returned to VREF, and the
 output is held at 0.6 V. Transistor figures come from the extracted core
 with the splitter and capacitor as schematics, from `signoff run
-signoff/oloid_rms.toml` in the clean-clone CI run of revision 949dccb unless
+signoff/oloid_rms.toml` in the clean-clone CI run of revision fd13cb2 unless
 another run is named.
 Model figures come from the Verilog-A model with parameters taken from the
 extracted core at the same corner, from the same run. Rows after trim use the
@@ -157,13 +157,13 @@ widened by the worst drift of ten trimmed mismatch samples.
      - input stepped to 1 nA DC after 50 ms at zero that follow 1 nA (at
        ff_hot, from an input held at zero for longer, settling takes longer)
      - 40 ms
-     - 24.2 ms
+     - 24.3 ms
      - ff_hot
      - extracted
    * - Start-up to 1%
      - 1 ms supply ramp from 0 V, 1 nA DC
      - 40 ms
-     - 25.5 ms
+     - 25.3 ms
      - ss_cold
      - extracted
    * - Supply power

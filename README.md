@@ -42,7 +42,7 @@ Every row of the specification simulates the extracted core with the
 splitter and the two capacitors from their schematics. The following table
 gives the worst figure of each row over the three corners (tt at 1.8 V and
 27 C, ss_cold at 1.62 V and 0 C, ff_hot at 1.98 V and 70 C) from the
-clean-clone `.ci/run` of revision 949dccb (`signoff run
+clean-clone `.ci/run` of revision fd13cb2 (`signoff run
 signoff/oloid_rms.toml`), for the transistor rows on the extracted core and
 for the model rows on the model fitted to it. Rows after trim use the code
 that the production trim picks at 27 C and 1.8 V (32 at every corner),
@@ -62,8 +62,8 @@ figures with the typical curves.
 | Untrimmed gain, 30 mismatch samples a corner | +-15% | -11.50 to +12.79% | ss_cold | met, extracted |
 | Output ripple, 1 nA sine | < 2.5% | 0.35% | ff_hot | met, extracted |
 | Squarer current shift under supply ripple | +-2% | -1.51% | ss_cold | met, extracted |
-| Settling, input stepped to 1 nA after 50 ms at zero that follow 1 nA (longer at ff_hot from a longer time at zero) | < 40 ms | 24.2 ms | ff_hot | met, extracted |
-| Start-up from a 1 ms supply ramp | < 40 ms | 25.5 ms | ss_cold | met, extracted |
+| Settling, input stepped to 1 nA after 50 ms at zero that follow 1 nA (longer at ff_hot from a longer time at zero) | < 40 ms | 24.3 ms | ff_hot | met, extracted |
+| Start-up from a 1 ms supply ramp | < 40 ms | 25.3 ms | ss_cold | met, extracted |
 | Supply power, 10 nA sine | < 0.5 uW | 0.430 uW | tt | met, extracted |
 | Phase margin of both loops, +-1 to +-17.3 nA | > 45 deg | 53.85 deg | ff_hot | met, extracted (60.94 deg at tt, 63.30 deg at ss_cold) |
 | Model, 1 nA-RMS pulse trains, crest factor 1 | +-3% | +1.81% | ff_hot | met, model |
@@ -88,7 +88,7 @@ cavg_mult (one 5 pF unit for the capacitor) and bypassed_signal_line (a
 function rows. The model fault squarer_pair_width was caught by the
 crest-factor 3 row, which now misses without it, so it stands open. Every
 unmet row stands in signoff/pending with its figure. The clean-clone
-`.ci/run` of revision 949dccb took 1065 s (17.8 minutes) on this machine's
+`.ci/run` of revision fd13cb2 took 1048 s (17.5 minutes) on this machine's
 8 cores. Between clean-clone runs of the same circuit the settling and
 start-up records move by up to 0.2 ms and the ripple by 0.003%, which was
 not traced.
